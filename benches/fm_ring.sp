@@ -1,0 +1,55 @@
+* =============================================================================
+* fm_ring.sp  FM step-response ring of the whole filter
+* =============================================================================
+.include cells/purif_caps.spice
+.include cells/purif.spice
+.include benches/surroundings.spice
+
+* -----------------------------------------------------------------------------
+* Stimulus timing
+* -----------------------------------------------------------------------------
+.param fclk  = 42.8meg
+.param tclk  = {1/fclk}
+.param tramp = 200n
+.param tstep = 1.0u
+.param tstop = 4.5u
+
+* -----------------------------------------------------------------------------
+* Supply, shared with the receiver logic
+* -----------------------------------------------------------------------------
+Vsupply vbat  0     PWL(0 0 {tramp} {vdd})
+Rsupply vbat  vrl   1
+Lsupply vrl   vddn  2n
+Xlogic  vddn  0     clks logic_aggressor
+Vsense  vddn  vddpin 0
+
+* -----------------------------------------------------------------------------
+* Inputs through their source impedances
+* -----------------------------------------------------------------------------
+Vclk    clks  0     PULSE(0 {vdd} 0 0.3n 0.3n {tclk/2-0.3n} {tclk})
+Rclk    clks  clkp  50
+Iref    0     irefp 20u
+Rref    irefp 0     1meg
+Cref    irefp 0     0.5p
+Vrange  rngs  0     PWL(0 0 {tramp} {vdd})
+Rrange  rngs  rngp  1k
+Vcm     vcms  0     PWL(0 0 {tramp} {vdd/2})
+Rcm     vcms  vcmp  100
+Vstep   vins  vcms  PWL(0 0 {tstep} 0 {tstep+1n} 50m)
+Rin     vins  vinp  330
+
+* -----------------------------------------------------------------------------
+* Filter and its load
+* -----------------------------------------------------------------------------
+Xdut    vddpin 0 vinp vcmp clkp irefp rngp vout  purif
+Xnext   vout clkp vcmp vddn 0                    next_stage
+
+.control
+set num_threads=1
+save v(vout) v(vinp) v(xdut.p1) v(vddpin) i(vsense)
+tran 0.1n 4.5u 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata ring.dat v(vout) v(vinp) v(xdut.p1) v(vddpin) i(vsense)
+.endc
+.end

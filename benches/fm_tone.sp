@@ -1,0 +1,65 @@
+* =============================================================================
+* fm_tone.sp  FM signal gain and supply rejection at 10.7 MHz
+* =============================================================================
+.include cells/purif_caps.spice
+.include cells/purif.spice
+.include benches/surroundings.spice
+
+* -----------------------------------------------------------------------------
+* Stimulus
+* -----------------------------------------------------------------------------
+* The first run puts the tone on vin, the second on the supply.
+.param fclk   = 42.8meg
+.param tclk   = {1/fclk}
+.param ftone  = 10.7meg
+.param tramp  = 200n
+.param ton    = 0.5u
+.param signal = 25m
+.param ripple = 0
+
+* -----------------------------------------------------------------------------
+* Supply, shared with the receiver logic
+* -----------------------------------------------------------------------------
+Vsupply vbat  0     PWL(0 0 {tramp} {vdd})
+Vripple vrip  vbat  SIN(0 {ripple} {ftone} {ton})
+Rsupply vrip  vrl   1
+Lsupply vrl   vddn  2n
+Xlogic  vddn  0     clks logic_aggressor
+Vsense  vddn  vddpin 0
+
+* -----------------------------------------------------------------------------
+* Inputs through their source impedances
+* -----------------------------------------------------------------------------
+Vclk    clks  0     PULSE(0 {vdd} 0 0.3n 0.3n {tclk/2-0.3n} {tclk})
+Rclk    clks  clkp  50
+Iref    0     irefp 20u
+Rref    irefp 0     1meg
+Cref    irefp 0     0.5p
+Vrange  rngs  0     PWL(0 0 {tramp} {vdd})
+Rrange  rngs  rngp  1k
+Vcm     vcms  0     PWL(0 0 {tramp} {vdd/2})
+Rcm     vcms  vcmp  100
+Vtone   vins  vcms  SIN(0 {signal} {ftone} {ton})
+Rin     vins  vinp  330
+
+* -----------------------------------------------------------------------------
+* Filter and its load
+* -----------------------------------------------------------------------------
+Xdut    vddpin 0 vinp vcmp clkp irefp rngp vout  purif
+Xnext   vout clkp vcmp vddn 0                    next_stage
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vinp) v(vddpin) v(xdut.p1)
+tran 0.1n 5.9u 0 0.5n
+wrdata tone_sig.dat v(vout) v(vinp) v(vddpin) v(xdut.p1)
+alterparam signal = 0
+alterparam ripple = 10m
+reset
+save v(vout) v(vinp) v(vddpin) v(xdut.p1)
+tran 0.1n 5.9u 0 0.5n
+wrdata tone_vdd.dat v(vout) v(vinp) v(vddpin) v(xdut.p1)
+.endc
+.end

@@ -1,0 +1,104 @@
+* =============================================================================
+* purif.spice  Damped LDI switched-capacitor bandpass biquad
+* =============================================================================
+* Needs purif_caps.spice and the four leaf cells.
+* Integrator 1 (A1) integrates in phase 2 and holds v1 in phase 1. v1 is the
+* output pin.
+* Integrator 2 (A2) integrates in phase 1 and holds v2 in phase 2.
+
+.subckt purif vdd vss vin vcm clk iref range v1
+
+* -----------------------------------------------------------------------------
+* Supply filters
+* -----------------------------------------------------------------------------
+* vdda: 75 ohm into 600 pF, pole at 3.5 MHz, about 10 dB at 10.7 MHz.
+* Two rppd bars in parallel keep the current density near 0.1 mA/um.
+XRA1   vdd   vdda  vss  rppd w=10u l=5.8u
+XRA2   vdd   vdda  vss  rppd w=10u l=5.8u
+XCA1   vdda  vss   cap_cmim w=211u l=211u
+XCA2   vdda  vss   cap_cmim w=211u l=211u
+XCA3   vdda  vss   cap_cmim w=211u l=211u
+XCA4   vdda  vss   cap_cmim w=211u l=211u
+XCA5   vdda  vss   cap_cmim w=211u l=211u
+XCA6   vdda  vss   cap_cmim w=211u l=211u
+XCA7   vdda  vss   cap_cmim w=211u l=211u
+XCA8   vdda  vss   cap_cmim w=211u l=211u
+XCA9   vdda  vss   cap_cmim w=211u l=211u
+
+* vddsw: 100 ohm into 200 pF for the clock generator and switch wells
+XRS1   vdd   vddsw vss  rppd w=5u l=1.9u
+XCS1   vddsw vss   cap_cmim w=163u l=163u
+XCS2   vddsw vss   cap_cmim w=163u l=163u
+XCS3   vddsw vss   cap_cmim w=163u l=163u
+XCS4   vddsw vss   cap_cmim w=163u l=163u
+XCS5   vddsw vss   cap_cmim w=163u l=163u
+
+* -----------------------------------------------------------------------------
+* vcm network
+* -----------------------------------------------------------------------------
+* Switch references take the pin directly. 10 pF here settles a kick through
+* the 100 ohm source in about 1 ns.
+XCV1   vcm   vss   cap_cmim w=58u l=58u
+XCV2   vcm   vss   cap_cmim w=58u l=58u
+* op-amp + inputs through 12.5 kohm and 4 pF (50 ns)
+XRV1   vcm   vcmf  vss  rppd w=0.5u l=24u
+XCV4   vcmf  vss   cap_cmim w=52u l=52u
+
+* -----------------------------------------------------------------------------
+* Bias, clock and op-amps
+* -----------------------------------------------------------------------------
+Xbias  iref range ib1 ib2 vdda vss                      purif_bias
+Xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb vddsw vss     purif_clockgen
+XA1    vcmf vg1 v1 ib1 vdda vss                         purif_opamp
+XA2    vcmf vg2 v2 ib2 vdda vss                         purif_opamp
+
+* -----------------------------------------------------------------------------
+* Integrator 1
+* -----------------------------------------------------------------------------
+* Cin, Cf and Cq share their top plate x1, which meets vcm in phase 1 and the
+* virtual ground in phase 2. Three unit switches carry the 1.65 pF of x1.
+XC1    vg1  v1   vss  purif_c1
+XCIN   x1   nin  vss  purif_cin
+XCF    x1   nf   vss  purif_cf
+XCQ    x1   nq   vss  purif_cq
+
+XSIN1  vin  nin  p1  p1b  vddsw vss  purif_tgate
+XSIN2  nin  vcm  p2  p2b  vddsw vss  purif_tgate
+XSF1   v2   nf   p1  p1b  vddsw vss  purif_tgate
+XSF2   nf   vcm  p2  p2b  vddsw vss  purif_tgate
+XSQ1   v1   nq   p2  p2b  vddsw vss  purif_tgate
+XSQ2   nq   vcm  p1  p1b  vddsw vss  purif_tgate
+XSX1A  x1   vcm  p1e p1eb vddsw vss  purif_tgate
+XSX1B  x1   vcm  p1e p1eb vddsw vss  purif_tgate
+XSX1C  x1   vcm  p1e p1eb vddsw vss  purif_tgate
+XSG1A  x1   vg1  p2e p2eb vddsw vss  purif_tgate
+XSG1B  x1   vg1  p2e p2eb vddsw vss  purif_tgate
+XSG1C  x1   vg1  p2e p2eb vddsw vss  purif_tgate
+
+* -----------------------------------------------------------------------------
+* Integrator 2
+* -----------------------------------------------------------------------------
+XC2    vg2  v2   vss  purif_c2
+XCB    x2   nb   vss  purif_cb
+
+XSB1   v1   nb   p1  p1b  vddsw vss  purif_tgate
+XSB2   nb   vcm  p2  p2b  vddsw vss  purif_tgate
+XSX2   x2   vg2  p1e p1eb vddsw vss  purif_tgate
+XSG2   x2   vcm  p2e p2eb vddsw vss  purif_tgate
+
+* -----------------------------------------------------------------------------
+* Estimated wire loads
+* -----------------------------------------------------------------------------
+XWG1   vg1  vss  cparasitic c=40f
+XWG2   vg2  vss  cparasitic c=40f
+XWX1   x1   vss  cparasitic c=60f
+XWX2   x2   vss  cparasitic c=40f
+XWV1   v1   vss  cparasitic c=60f
+XWV2   v2   vss  cparasitic c=50f
+XWIN   nin  vss  cparasitic c=20f
+XWF    nf   vss  cparasitic c=20f
+XWQ    nq   vss  cparasitic c=10f
+XWB    nb   vss  cparasitic c=20f
+XWVC   vcm  vss  cparasitic c=80f
+
+.ends purif
