@@ -11,8 +11,8 @@
 .param fclk  = 1.82meg
 .param tclk  = {1/fclk}
 .param tramp = 2u
-.param tstep = 40u
-.param tstop = 130u
+.param tstep = 30u
+.param tstop = 95u
 
 * -----------------------------------------------------------------------------
 * Supply, shared with the receiver logic
@@ -46,10 +46,11 @@ Xnext   vout clkp vcmp vddn 0                    next_stage
 
 .control
 set num_threads=1
-save v(vout) v(vinp) v(xdut.p1) v(vddpin) i(vsense)
-tran 1n 130u 0 5n
+save v(vout) v(vins) v(vcms) v(xdut.p1) v(vddpin) i(vsense)
+tran 1n 95u 0 5n
 set wr_singlescale
 set wr_vecnames
-wrdata ring.dat v(vout) v(vinp) v(xdut.p1) v(vddpin) i(vsense)
+let vstep = v(vins) - v(vcms)
+wrdata ring.dat v(vout) vstep v(xdut.p1) v(vddpin) i(vsense)
 .endc
 .end

@@ -11,8 +11,8 @@
 .param fclk  = 42.8meg
 .param tclk  = {1/fclk}
 .param tramp = 200n
-.param tstep = 1.0u
-.param tstop = 4.5u
+.param tstep = 0.7u
+.param tstop = 2.7u
 
 * -----------------------------------------------------------------------------
 * Supply, shared with the receiver logic
@@ -46,10 +46,30 @@ Xnext   vout clkp vcmp vddn 0                    next_stage
 
 .control
 set num_threads=1
-save v(vout) v(vinp) v(xdut.p1) v(vddpin) i(vsense)
-tran 0.1n 4.5u 0 0.5n
+save v(vout) v(vins) v(vcms) v(xdut.p1) v(vddpin) i(vsense)
+save v(xdut.vddsw) v(xdut.p1b) v(xdut.p1e) v(xdut.p1eb) v(xdut.p2) v(xdut.p2b) v(xdut.p2e) v(xdut.p2eb)
+tran 0.1n 2.7u 0 0.5n
 set wr_singlescale
 set wr_vecnames
-wrdata ring.dat v(vout) v(vinp) v(xdut.p1) v(vddpin) i(vsense)
+let vstep = v(vins) - v(vcms)
+wrdata ring.dat v(vout) vstep v(xdut.p1) v(vddpin) i(vsense)
+
+* Clock-generator gate stress
+* The phases stand for every rail-to-rail gate on vddsw. An NMOS gate sees the
+* phase itself, a PMOS gate sees how far the phase falls below vddsw.
+let stress = vecmax(v(xdut.vddsw))
+foreach node p1 p1b p1e p1eb p2 p2b p2e p2eb
+  let level_high = vecmax(v(xdut.$node))
+  let level_low = vecmax(v(xdut.vddsw) - v(xdut.$node))
+  if level_high > stress
+    let stress = level_high
+  end
+  if level_low > stress
+    let stress = level_low
+  end
+end
+if (stress > 0) & (stress < 10)
+  echo "vgs_peak_v = $&stress"
+end
 .endc
 .end

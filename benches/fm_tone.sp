@@ -13,7 +13,7 @@
 .param tclk   = {1/fclk}
 .param ftone  = 10.7meg
 .param tramp  = 200n
-.param ton    = 0.5u
+.param ton    = 0.3u
 .param signal = 25m
 .param ripple = 0
 
@@ -52,14 +52,14 @@ Xnext   vout clkp vcmp vddn 0                    next_stage
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vinp) v(vddpin) v(xdut.p1)
-tran 0.1n 5.9u 0 0.5n
-wrdata tone_sig.dat v(vout) v(vinp) v(vddpin) v(xdut.p1)
+save v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
+tran 0.1n 5.3u 0 0.5n
+wrdata tone_sig.dat v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
 alterparam signal = 0
 alterparam ripple = 10m
 reset
 save v(vout) v(vinp) v(vddpin) v(xdut.p1)
-tran 0.1n 5.9u 0 0.5n
+tran 0.1n 5.3u 0 0.5n
 wrdata tone_vdd.dat v(vout) v(vinp) v(vddpin) v(xdut.p1)
 .endc
 .end

@@ -11,16 +11,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from purif.ringfit import measure_ring, step_time, supply_power  # noqa: E402
 from purif.waveform import read_columns, record, report  # noqa: E402
 
-# ring.dat columns
-TIME, VOUT, VIN, P1, VDD_PIN, IVDD = range(6)
+# ring.dat columns (STEP is the source voltage of the input step)
+TIME, VOUT, STEP, P1, VDD_PIN, IVDD = range(6)
 
 
 def measure(mode):
     data = read_columns(record("ring.dat"), 6)
     time = data[:, TIME]
 
-    ring = measure_ring(time, data[:, VOUT], data[:, VIN], data[:, P1])
-    step = step_time(time, data[:, VIN])
+    ring = measure_ring(time, data[:, VOUT], data[:, STEP], data[:, P1])
+    step = step_time(time, data[:, STEP])
     power = supply_power(time, data[:, VDD_PIN], data[:, IVDD], data[:, P1], step)
 
     if mode == "fm":

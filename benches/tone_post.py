@@ -13,28 +13,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from purif.tonefit import measure_tone, settling_start  # noqa: E402
 from purif.waveform import read_columns, record, report  # noqa: E402
 
-# tone_sig.dat and tone_vdd.dat columns
-TIME, VOUT, VIN, VDD_PIN, P1 = range(5)
+# tone_sig.dat and tone_vdd.dat columns (tone_sig.dat adds A2's output)
+TIME, VOUT, VIN, VDD_PIN, P1, V2 = range(6)
 
 
-def amplitudes(name, source, frequency, start):
-    data = read_columns(record(name), 5)
+def amplitudes(name, columns, frequency, start):
+    data = read_columns(record(name), max(columns + [P1]) + 1)
     time, p1 = data[:, TIME], data[:, P1]
-    output = measure_tone(time, data[:, VOUT], p1, frequency, start)
-    stimulus = measure_tone(time, data[:, source], p1, frequency, start)
-    return output.amplitude, stimulus.amplitude
+    return [measure_tone(time, data[:, column], p1, frequency, start).amplitude
+            for column in columns]
 
 
 def measure(arguments):
     frequency = arguments.frequency_mhz * 1e6
     start = settling_start(arguments.tone_on_us * 1e-6, frequency, arguments.q)
 
-    output, vin = amplitudes("tone_sig.dat", VIN, frequency, start)
+    output, vin, v2 = amplitudes("tone_sig.dat", [VOUT, VIN, V2], frequency, start)
     gain_db = 20 * np.log10(output / vin)
 
-    output, vdd = amplitudes("tone_vdd.dat", VDD_PIN, frequency, start)
-    psr_db = gain_db - 20 * np.log10(output / vdd)
-    return {"gain_db": gain_db, "psr_db": psr_db}
+    output_vdd, vdd = amplitudes("tone_vdd.dat", [VOUT, VDD_PIN], frequency, start)
+    psr_db = gain_db - 20 * np.log10(output_vdd / vdd)
+    return {"gain_db": gain_db, "psr_db": psr_db,
+            "vout_mv": output * 1e3, "v2_ratio": v2 / output}
 
 
 def main():

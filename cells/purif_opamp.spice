@@ -53,12 +53,17 @@ xout_p     out    v1     vdda   vdda   sg13_hv_pmos  w=120u l=0.5u  ng=20 as=24.
 * -----------------------------------------------------------------------------
 * Nested Miller loops
 * -----------------------------------------------------------------------------
-* Cm1 1.18 pF with about 1 kohm, Cm2 0.29 pF with about 1.3 kohm. The bottom
-* plates face out, the low-impedance node.
-xrm1       v1     cm1    vss           rppd          w=2u   l=7.5u
-xcm1       cm1    out                  cap_cmim      w=28u  l=28u
-xrm2       v2     cm2    vss           rppd          w=2u   l=10u
-xcm2       cm2    out                  cap_cmim      w=14u  l=14u
+* The dominant line is gm1/Cm1: 1.25 mS over 0.73 pF crosses 0 dB near
+* 270 MHz, so each integrator settles well within a 10 ns phase. Cm1 of
+* 1.18 pF put it at 157 MHz, which the feedforward shelf hid by moving the
+* 0 dB crossing out to 300 MHz (design notes, limit cycle). Cm2 0.66 pF and
+* Rz 1.2 and 1.6 kohm (4.5 and 6 squares of rppd) hold 55 degrees in AM,
+* where 1/gm of every stage is eight times larger.
+* The bottom plates face out, the low-impedance node.
+xrm1       v1     cm1    vss           rppd          w=2u   l=9u
+xcm1       cm1    out                  cap_cmim      w=22u  l=22u
+xrm2       v2     cm2    vss           rppd          w=2u   l=12u
+xcm2       cm2    out                  cap_cmim      w=21u  l=21u
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads
@@ -66,7 +71,7 @@ xcm2       cm2    out                  cap_cmim      w=14u  l=14u
 xwire_v1   v1     vss                  cparasitic    c=10f
 xwire_v2   v2     vss                  cparasitic    c=10f
 xwire_out  out    vss                  cparasitic    c=20f
-xplate_cm1 out    vss                  cparasitic    c=8f
-xplate_cm2 out    vss                  cparasitic    c=2f
+xplate_cm1 out    vss                  cparasitic    c=5f
+xplate_cm2 out    vss                  cparasitic    c=4f
 
 .ends purif_opamp

@@ -8,6 +8,7 @@ import numpy as np
 from purif.waveform import WaveformError, clock_edges, integrate, sample, sample_instants
 
 MIN_SAMPLES     = 20
+MAX_RESIDUAL    = 0.02  # predictor residual over the ring's own RMS
 SETTLE_PERIODS  = 2
 POWER_PERIODS   = 16
 
@@ -37,6 +38,14 @@ def fit_ring(samples, fs):
     (a1, a2, c), _, rank, _ = np.linalg.lstsq(design, x[2:], rcond=None)
     if rank < 3:
         raise WaveformError("ring samples do not determine the predictor")
+
+    # A clipped limit cycle also fits a decaying pole, but only loosely.
+    residual = x[2:] - design @ np.array([a1, a2, c])
+    spread = np.sqrt(np.mean((x - np.mean(x)) ** 2))
+    misfit = np.sqrt(np.mean(residual ** 2)) / spread
+    if misfit > MAX_RESIDUAL:
+        raise WaveformError(f"ring samples are not a second-order ring "
+                            f"(residual {100 * misfit:.3g}% of the ring's RMS)")
 
     # Roots of z^2 - a1*z - a2 are complex only when a1^2 + 4*a2 < 0.
     if a1 * a1 + 4 * a2 >= 0:

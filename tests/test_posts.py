@@ -84,7 +84,7 @@ def test_ring_post_rejects_unknown_mode(tmp_path):
 # tone_post.py
 # -----------------------------------------------------------------------------
 def write_tones(folder, frequency=10.7e6, start=4.6648e-6):
-    """Signal gain 20 (26.02 dB) and supply gain 0.5, so PSR is 32.04 dB."""
+    """Signal gain 20 (26.02 dB), supply gain 0.5 (PSR 32.04 dB), v2 at 1.5 times vout."""
     names = ["time", "v(vout)", "v(vin)", "v(vdd_pin)", "v(p1)"]
     for name, signal_amplitude, supply_amplitude, gain in [
             ("tone_sig.dat", 0.01, 0.0, 20.0), ("tone_vdd.dat", 0.0, 0.01, 0.5)]:
@@ -101,15 +101,21 @@ def write_tones(folder, frequency=10.7e6, start=4.6648e-6):
         held = np.cos(2 * np.pi * frequency * clock.instants + 0.4 - 1.0) * settled
         amplitude = gain * max(signal_amplitude, supply_amplitude)
         vout = clock.held(1.65 + amplitude * held, np.full(300, 1.65))
-        write_dat(folder / name, names, [clock.time, vout, vin, vdd, p1])
+        if name == "tone_sig.dat":
+            v2 = clock.held(1.65 - 1.5 * amplitude * held, np.full(300, 1.65))
+            write_dat(folder / name, names + ["v(v2)"], [clock.time, vout, vin, vdd, p1, v2])
+        else:
+            write_dat(folder / name, names, [clock.time, vout, vin, vdd, p1])
 
 
 def test_tone_post(tmp_path):
     write_tones(tmp_path)
     result = figures(run_post("tone_post.py", tmp_path))
-    assert list(result) == ["gain_db", "psr_db"]
+    assert list(result) == ["gain_db", "psr_db", "vout_mv", "v2_ratio"]
     assert result["gain_db"] == pytest.approx(26.0206, abs=1e-3)
     assert result["psr_db"] == pytest.approx(32.0412, abs=1e-3)
+    assert result["vout_mv"] == pytest.approx(200.0, rel=1e-3)
+    assert result["v2_ratio"] == pytest.approx(1.5, rel=1e-3)
 
 
 def test_tone_post_options(tmp_path):

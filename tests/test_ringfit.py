@@ -72,6 +72,23 @@ def test_fit_ring_rejects_growing_ring():
         fit_ring(1.05 ** n * np.cos(1.2 * n), 42.8e6)
 
 
+def test_fit_ring_rejects_clipped_limit_cycle():
+    # A rail-to-rail oscillation near 7 MHz, as a filter with a large-signal
+    # limit cycle gives it: the predictor alone reads it as Q 11 at 7.35 MHz.
+    n = np.arange(100)
+    samples = np.clip(1.65 + 2.0 * np.sin(2 * np.pi * 7.13e6 / 42.8e6 * n), 0.0, 3.1)
+    with pytest.raises(WaveformError, match="not a second-order ring"):
+        fit_ring(samples, 42.8e6)
+
+
+def test_fit_ring_accepts_small_settling_residue():
+    # 0.1% of ring amplitude in clock-to-clock residue is still a ring
+    n = np.arange(100)
+    samples = 0.6 + damped(100, 10.7e6, 20, 42.8e6) + 1e-3 * (-1.0) ** n
+    fit = fit_ring(samples, 42.8e6)
+    assert fit.f0 == pytest.approx(10.7e6, rel=2e-3)
+
+
 def test_fit_ring_rejects_constant_samples():
     with pytest.raises(WaveformError, match="determine"):
         fit_ring(np.full(40, 1.2), 42.8e6)
