@@ -53,13 +53,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
-tran 0.1n 5.3u 0 0.5n
+tran 0.1n 3.9u 0 0.5n
 wrdata tone_sig.dat v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
 alterparam signal = 0
 alterparam ripple = 10m
 reset
 save v(vout) v(vinp) v(vddpin) v(xdut.p1)
-tran 0.1n 5.3u 0 0.5n
+tran 0.1n 3.9u 0 0.5n
 wrdata tone_vdd.dat v(vout) v(vinp) v(vddpin) v(xdut.p1)
 .endc
 .end

@@ -26,7 +26,8 @@ def amplitudes(name, columns, frequency, start):
 
 def measure(arguments):
     frequency = arguments.frequency_mhz * 1e6
-    start = settling_start(arguments.tone_on_us * 1e-6, frequency, arguments.q)
+    start = settling_start(arguments.tone_on_us * 1e-6, frequency, arguments.q,
+                           arguments.constants)
 
     output, vin, v2 = amplitudes("tone_sig.dat", [VOUT, VIN, V2], frequency, start)
     gain_db = 20 * np.log10(output / vin)
@@ -42,6 +43,8 @@ def main():
     parser.add_argument("--tone-on-us", type=float, default=0.5, help="tone start (us)")
     parser.add_argument("--frequency-mhz", type=float, default=10.7, help="tone frequency (MHz)")
     parser.add_argument("--q", type=float, default=20.0, help="Q that sets the settling time")
+    parser.add_argument("--constants", type=float, default=7.0,
+                        help="decay time constants between tone start and fit window")
     arguments = parser.parse_args()
     return report("tone_post", lambda: measure(arguments))
 

@@ -75,6 +75,15 @@ XSG1A  x1   vg1  p2e p2eb vddsw vss  purif_tgate
 XSG1B  x1   vg1  p2e p2eb vddsw vss  purif_tgate
 XSG1C  x1   vg1  p2e p2eb vddsw vss  purif_tgate
 
+* Swing clamp across C1. Without it the loop locked into a rail-to-rail limit
+* cycle after power-up, once the op-amps clipped. The bulk at vss raises the
+* threshold by body effect, so the knee sits near 1 V from vcm (8 uA at 1.1 V
+* at tt) and leakage at the rated 0.5 V is a few pA. The devices are small
+* because their overlap capacitance adds to C1 and C2: at 4 um width they
+* pulled f0 down by 0.5%.
+XKP1   v1   v1   vg1  vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKN1   vg1  vg1  v1   vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * -----------------------------------------------------------------------------
 * Integrator 2
 * -----------------------------------------------------------------------------
@@ -85,6 +94,10 @@ XSB1   v1   nb   p1  p1b  vddsw vss  purif_tgate
 XSB2   nb   vcm  p2  p2b  vddsw vss  purif_tgate
 XSX2   x2   vg2  p1e p1eb vddsw vss  purif_tgate
 XSG2   x2   vcm  p2e p2eb vddsw vss  purif_tgate
+
+* Swing clamp across C2, as for C1
+XKP2   v2   v2   vg2  vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKN2   vg2  vg2  v2   vss  sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads

@@ -83,12 +83,12 @@ def test_ring_post_rejects_unknown_mode(tmp_path):
 # -----------------------------------------------------------------------------
 # tone_post.py
 # -----------------------------------------------------------------------------
-def write_tones(folder, frequency=10.7e6, start=4.6648e-6):
+def write_tones(folder, frequency=10.7e6, start=4.6648e-6, periods=300):
     """Signal gain 20 (26.02 dB), supply gain 0.5 (PSR 32.04 dB), v2 at 1.5 times vout."""
     names = ["time", "v(vout)", "v(vin)", "v(vdd_pin)", "v(p1)"]
     for name, signal_amplitude, supply_amplitude, gain in [
             ("tone_sig.dat", 0.01, 0.0, 20.0), ("tone_vdd.dat", 0.0, 0.01, 0.5)]:
-        clock = Record(FS, 300)
+        clock = Record(FS, periods)
         clock.time = np.union1d(clock.time, clock.instants)
         p1 = clock.p1()
         on = clock.time >= 0.5e-6
@@ -100,9 +100,9 @@ def write_tones(folder, frequency=10.7e6, start=4.6648e-6):
         settled = np.where(clock.instants >= start, 1.0, 3.0)
         held = np.cos(2 * np.pi * frequency * clock.instants + 0.4 - 1.0) * settled
         amplitude = gain * max(signal_amplitude, supply_amplitude)
-        vout = clock.held(1.65 + amplitude * held, np.full(300, 1.65))
+        vout = clock.held(1.65 + amplitude * held, np.full(periods, 1.65))
         if name == "tone_sig.dat":
-            v2 = clock.held(1.65 - 1.5 * amplitude * held, np.full(300, 1.65))
+            v2 = clock.held(1.65 - 1.5 * amplitude * held, np.full(periods, 1.65))
             write_dat(folder / name, names + ["v(v2)"], [clock.time, vout, vin, vdd, p1, v2])
         else:
             write_dat(folder / name, names, [clock.time, vout, vin, vdd, p1])
@@ -123,6 +123,15 @@ def test_tone_post_options(tmp_path):
     write_tones(tmp_path, frequency=10.5e6, start=5.2441e-6)
     result = figures(run_post("tone_post.py", tmp_path, "--tone-on-us", "1.0",
                               "--frequency-mhz", "10.5", "--q", "20"))
+    assert result["gain_db"] == pytest.approx(26.0206, abs=1e-3)
+
+
+def test_tone_post_fewer_constants(tmp_path):
+    # 0.3 us and 5 constants: window from 0.3 + 5*20/(pi*10.7) = 3.2748 us. The
+    # record ends at 4.2 us, before a window of 7 constants would open.
+    write_tones(tmp_path, start=3.2748e-6, periods=180)
+    result = figures(run_post("tone_post.py", tmp_path, "--tone-on-us", "0.3",
+                              "--constants", "5"))
     assert result["gain_db"] == pytest.approx(26.0206, abs=1e-3)
 
 

@@ -34,6 +34,7 @@ TONE_ON  = 0.3e-6
 RIPPLE   = 10e-3
 SIGNAL   = 25e-3
 Q        = 20.0
+CONSTANTS = 5
 TIMEOUT  = 3600
 
 # -----------------------------------------------------------------------------
@@ -132,7 +133,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vinp) v(vripa) v(vrips) v(vbat) v(xdut.p1)
-tran 0.1n 5.3u 0 0.5n
+tran 0.1n 3.9u 0 0.5n
 let ripple_a = v(vripa) - v(vbat)
 let ripple_s = v(vrips) - v(vbat)
 wrdata tone.dat v(vout) v(vinp) ripple_a ripple_s v(xdut.p1)
@@ -164,7 +165,7 @@ def run(corner, case, folder):
     except WaveformError as error:
         return None, str(error)
     time, p1 = data[:, 0], data[:, 5]
-    start = settling_start(TONE_ON, FTONE, Q)
+    start = settling_start(TONE_ON, FTONE, Q, CONSTANTS)
     source = {"signal": 2, "shared": 3, "analog": 3, "switches": 4}[case]
     try:
         output = measure_tone(time, data[:, 1], p1, FTONE, start)
