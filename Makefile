@@ -7,7 +7,7 @@ CONFIG  := signoff/purif.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: setup cells ring test pytest signoff bench psr-paths crossings plots clean
+.PHONY: setup cells ring test pytest signoff bench psr-paths plots clean
 
 # -----------------------------------------------------------------------------
 # Set-up and generated netlists
@@ -27,7 +27,7 @@ cells: cells/purif_caps.spice
 # Main job and tests
 # -----------------------------------------------------------------------------
 ring: setup cells
-	$(SIGNOFF) sim $(CONFIG) fm_ring --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) fm_ring --corner $(CORNER) --samples 0
 
 test: pytest signoff
 
@@ -42,7 +42,7 @@ signoff: setup cells
 
 # One bench at one corner, for example: make bench BENCH=opamp_ac CORNER=ss_cold
 bench: setup cells
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # -----------------------------------------------------------------------------
 # Longer records, outside CI
@@ -50,11 +50,12 @@ bench: setup cells
 psr-paths: setup cells
 	$(PYTHON) tools/psr_paths.py --corner $(CORNER)
 
-crossings: setup cells
-	$(PYTHON) tools/crossings.py
-
+# Plots for the README from the last fm_ring and am_ring runs at tt
 plots: setup cells
-	$(PYTHON) tools/plots.py
+	$(SIGNOFF) sim $(CONFIG) fm_ring --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) am_ring --corner tt --samples 0
+	$(PYTHON) tools/plots.py build/signoff/purif.sim.fm_ring/spec/fm_ring/tt/ring.dat \
+	    build/signoff/purif.sim.am_ring/spec/am_ring/tt/ring.dat
 
 clean:
 	rm -rf build

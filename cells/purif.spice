@@ -25,8 +25,11 @@ XCA7   vdda  vss   cap_cmim w=211u l=211u
 XCA8   vdda  vss   cap_cmim w=211u l=211u
 XCA9   vdda  vss   cap_cmim w=211u l=211u
 
-* vddsw: 100 ohm into 200 pF for the clock generator and switch wells
-XRS1   vdd   vddsw vss  rppd w=5u l=1.9u
+* vddsw: 400 ohm into 200 pF for the clock generator and switch wells, pole
+* at 2 MHz. With 100 ohm the switch drivers' rail was the larger supply path
+* (16.8 dB of rejection on its own at tt, make psr-paths). The 0.4 mA of clock
+* drive drops about 0.15 V.
+XRS1   vdd   vddsw vss  rppd w=5u l=7.6u
 XCS1   vddsw vss   cap_cmim w=163u l=163u
 XCS2   vddsw vss   cap_cmim w=163u l=163u
 XCS3   vddsw vss   cap_cmim w=163u l=163u

@@ -82,7 +82,7 @@ The findings are listed in the order they were raised.
        and minimum-length devices fall outside its length condition.
      - Rail-to-rail gates at L of at least 0.6 um (NMOS) and 0.5 um (PMOS).
        The stress is stated in the datasheet. No regulator is added.
-     - fm_ring gate_stress_v at ff_cold
+     - fm_ring vgs_peak_v at ff_cold
    * - R8
      - medium
      - 1.3 mA an op-amp does not buy the bandwidth, and switch gates add
@@ -108,8 +108,8 @@ The findings are listed in the order they were raised.
        reaches 1.55%.
      - Cf 36, C2 18, Cb 26 units. K1K2 stays 2.08 and A2 swings 1.02 times
        A1.
-     - fm_ring at every corner. A rated-level swing and settling record of
-       both op-amp outputs is pending.
+     - fm_tone at a 25 mV input at every corner: own rows fm_gain
+       (gain_db) and a2_swing (v2_ratio), and fm_ring for f0
    * - S2
      - high
      - The op-amp rows that must hold on the extracted op-amp can pass on
