@@ -74,7 +74,7 @@ The findings are listed in the order they were raised.
      - A tens-of-pF vcm decoupler kicked through the 100 ohm source has not
        settled by the end of a phase and moves f0 by 0.3 to 0.7%.
      - Switch references take the vcm pin with 10 pF on chip, the op-amp
-       inputs take it through 50 kohm and 4 pF.
+       inputs take it through 12.5 kohm and 4 pF.
      - fm_ring through the bench's 100 ohm vcm source (row main_tt)
    * - R7
      - medium

@@ -34,18 +34,16 @@ The signal path runs through two op-amp integrators in a loop. The op-amps and b
 
 ## 2. Results
 
-The tables below give the state of every row. All figures are from the schematic view with junction areas and estimated wire loads, since nothing is drawn or extracted yet.
-
-The figures at tt for fm_ring and fm_tone come from `signoff sim` runs of the committed design at tt (`make ring`, `make bench BENCH=fm_tone`). The corner figures come from a whole `signoff run` made before the vddsw filter resistor was raised from 100 to 400 ohm. That change touches only the clock generator's supply, so the opamp_ac and clock_phases figures stand for the committed design, and the fm_ring, am_ring and fm_tone corner figures show where those rows stood.
+The tables below give the state of every row. All figures are from the schematic view with junction areas and estimated wire loads, since nothing is drawn or extracted yet. They come from one whole `signoff run signoff/purif.toml` of the committed design, the CI run of 2026-12-25 (four corners and ten mismatch samples at tt).
 
 | Row (specification)   | Limit               | tt        | Worst corner        | State          |
 |-----------------------|---------------------|-----------|---------------------|----------------|
 | main_tt, FM f0        | 10.5395–10.8605 MHz | 10.725    | (tt only)           | met            |
-| fm_f0, FM f0          | 10.5395–10.8605 MHz | 10.725    | 10.313 at ss_hot    | pending        |
-| fm_f0_mismatch        | 10.5395–10.8605 MHz | 10.723–10.742 over 10 samples | (tt only) | met |
-| fm_q, FM Q            | 16–24               | 21.5      | 45.3 at ss_hot, 25.0 at ss_cold | pending |
+| fm_f0, FM f0          | 10.5395–10.8605 MHz | 10.725    | 10.244 at ss_hot    | pending        |
+| fm_f0_mismatch        | 10.5395–10.8605 MHz | 10.715 to 10.733 over 10 samples | (tt only) | met |
+| fm_q, FM Q            | 16–24               | 21.5      | 62.4 at ss_hot, 27.2 at ss_cold | pending |
 | am_f0, AM f0          | 450.45–459.55 kHz   | 454.15    | 454.02 at ff_cold   | met            |
-| fm_psr                | at least 20 dB      | 33.5      | 5.0 at ss_hot       | pending        |
+| fm_psr                | at least 20 dB      | 33.5      | 0.4 at ss_hot       | pending        |
 | fm_power              | at most 20 mW       | 19.86     | (tt only)           | met            |
 | opamp_ugf, into 2 pF  | at least 150 MHz    | 326       | 244 at ss_hot       | met, schematic only |
 | opamp_pm_fm           | at least 55 deg     | 76.6      | 69.6 at ff_cold     | met, schematic only |
@@ -62,10 +60,12 @@ The project adds rows of its own for the clock generator and for the rated signa
 | clock_nonoverlap_max  | at most 0.8 ns      | 0.540     | 0.722 at ss_hot     | met            |
 | clock_lead_min        | at least 0.2 ns     | 0.281     | 0.223 at ff_cold    | met            |
 | clock_lead_max        | at most 0.4 ns      | 0.290     | 0.371 at ss_hot     | met            |
-| fm_gain, centre gain  | 24–28 dB            | 26.26     | 20.3 at ss_hot      | pending        |
-| a2_swing, v2 over vout | at most 1.2        | 1.025     | 1.03 at ss_hot      | met            |
+| fm_gain, centre gain  | 24–28 dB            | 26.26     | 23.5 at ss_hot      | pending        |
+| a2_swing, v2 over vout | at most 1.2        | 1.025     | 1.042 at ss_hot     | met            |
 
-The op-amp rows bind on the extracted op-amp, which is not drawn yet, so they are met on the schematic only. The peak gate-source voltage of the clock generator (fm_ring vgs_peak_v) is 3.22 V at tt and reached 3.62 V at ff_cold (3.6 V supply), about 10% over the kit's 3.3 V gate rating.
+The slow corners miss because the op-amps do not settle in a 10 ns phase at 85 C and 3.0 V, which lowers f0 and raises Q (design notes, section 3). The gain and supply rejection at ss_hot are not analysed yet. The op-amp rows bind on the extracted op-amp, which is not drawn yet, so they are met on the schematic only. The peak gate-source voltage of the clock generator (fm_ring vgs_peak_v) is 3.22 V at tt and 3.51 V at ff_cold (3.6 V supply), about 6% over the kit's 3.3 V gate rating. The fm_power figure lies only 0.14 mW inside its limit.
+
+The plots show the step rings at tt (`make plots`). The dots are the samples at the end of phase 1 that the ring fit reads, and the red line is the fitted pole.
 
 ![FM ring at tt](doc/fm_ring_tt.png)
 
@@ -87,7 +87,7 @@ Other targets run one bench at one corner (`make bench BENCH=opamp_ac CORNER=ss_
 
 ## 4. Sign-off
 
-The project needs the installed `signoff` command (see `signoff help`); it judges the benches against the locked limits in `signoff/purif.limits.toml` and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `.ci/run` prints before the tests.
+The project needs the installed `signoff` command, which is not part of this repository (see `signoff help`). It judges the benches against the locked limits in `signoff/purif.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `.ci/run` prints before the tests.
 
 ## 5. Files
 

@@ -30,13 +30,13 @@ The rings of a set of op-amp variants at tt gave these figures (fm_ring, schemat
 | 150 uA         | 2 mA         | 0.73 pF | 0.43 pF | 0.95 kohm | 10.710   | 21.9 | 19.5       |
 | 150 uA         | 2 mA         | 0.73 pF | 0.43 pF | 0.8 kohm  | 10.733   | 21.3 | 19.5       |
 
-The design takes the last line. It leaves only 0.5 mW of margin to the 20 mW limit at tt, and the slow corners are not met: at ss_hot the fourth variant rang at 10.27 MHz with a Q of 51 (fm_ring, schematic). Closing the slow corners needs a faster op-amp at the same power, for example output devices at a lower current density, and stays open on the pending list.
+The design takes the last line. With the 400 ohm vddsw filter of note 4 the ring reads 10.725 MHz, Q 21.5 and 19.86 mW at tt (fm_ring, schematic), only 0.14 mW inside the 20 mW limit. The slow corners are not met: at ss_hot the fourth variant rang at 10.27 MHz with a Q of 51 (fm_ring, schematic), and the design at 10.31 MHz with a Q of 45 before the vddsw change. Closing the slow corners needs a faster op-amp at the same power, for example output devices at a lower current density, and stays open on the pending list.
 
 A ratio correction was tried and set aside. One more unit in Cb moved the FM ring to 10.737 MHz at tt, but AM, which settles fully, would move by the same ratio and leave its 1% window, so the FM settling error has to be removed in the op-amp.
 
 ## 4. Supply rejection through the switch drivers
 
-An fm_tone record at tt with an earlier op-amp variant read 20.1 dB of supply rejection, just at the limit. The psr-paths record (tools/psr_paths.py at tt, schematic), which feeds the switch drivers from a supply of their own, showed why: with the ripple on the vdd pin alone and clean drivers the rejection was 31.5 dB, with the ripple on the drivers alone 16.8 dB, and 19.0 dB with both. The vddsw filter of 100 ohm into 200 pF has its pole at 8 MHz and gave only about 3 dB at 10.7 MHz, so the switch charge that follows the driver rail dominated. Raising the resistor to 400 ohm moves the pole to 2 MHz. The same record then reads 32.2 dB for the analog path, 25.6 dB for the drivers and 33.8 dB with both (runs/psr_paths_tt.csv). The two paths arrive nearly in antiphase, so their sum is better than either. Added in phase they would still give 22.1 dB.
+An fm_tone record at tt with an earlier op-amp variant read 20.1 dB of supply rejection, just at the limit. The psr-paths record (tools/psr_paths.py at tt, schematic), which feeds the switch drivers from a supply of their own, showed why: with the ripple on the vdd pin alone and clean drivers the rejection was 31.5 dB, with the ripple on the drivers alone 16.8 dB, and 19.0 dB with both. The vddsw filter of 100 ohm into 200 pF has its pole at 8 MHz and gave only about 3 dB at 10.7 MHz, so the switch charge that follows the driver rail dominated. Raising the resistor to 400 ohm moves the pole to 2 MHz. The same record then reads 32.2 dB for the analog path, 25.6 dB for the drivers and 33.8 dB with both (runs/psr_paths_tt.csv). The two paths arrive nearly in antiphase, so their sum is better than either. Added in phase they would still give 22.1 dB. The price is paid at the slow corner: the 0.15 V drop on vddsw slows the switches at 3.0 V, and fm_ring at ss_hot moved from 10.31 MHz and Q 45 to 10.24 MHz and Q 62 (whole signoff runs before and after, schematic). The slow-corner work of note 3 has to revisit this choice.
 
 ## 5. Ring fit started at the wrong time
 
