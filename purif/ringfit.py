@@ -71,11 +71,17 @@ def step_time(time, vin):
     return float(time[np.argmax(np.abs(np.diff(vin)))])
 
 
-def measure_ring(time, vout, vin, p1, settle_periods=SETTLE_PERIODS):
+def ring_samples(time, vout, vin, p1, settle_periods=SETTLE_PERIODS):
+    """Sampling instants after the step, the vout samples there, and fs."""
     instants, fs = sample_instants(time, p1)
     start = step_time(time, vin) + settle_periods / fs
     window = instants[instants >= start]
-    return fit_ring(sample(time, vout, window), fs)
+    return window, sample(time, vout, window), fs
+
+
+def measure_ring(time, vout, vin, p1, settle_periods=SETTLE_PERIODS):
+    _, samples, fs = ring_samples(time, vout, vin, p1, settle_periods)
+    return fit_ring(samples, fs)
 
 
 def supply_power(time, vdd, ivdd, p1, step, periods=POWER_PERIODS):

@@ -15,19 +15,17 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from purif.ringfit import SETTLE_PERIODS, fit_ring, step_time  # noqa: E402
-from purif.waveform import read_columns, sample, sample_instants  # noqa: E402
+from purif.ringfit import fit_ring, ring_samples, step_time  # noqa: E402
+from purif.waveform import read_columns  # noqa: E402
 
 TIME, VOUT, STEP, P1 = range(4)
 
 
-def plot_ring(record, title, unit, scale, out):
+def plot_ring(record, title, out):
     data = read_columns(record, 6)
     time, vout = data[:, TIME], data[:, VOUT]
-    instants, fs = sample_instants(time, data[:, P1])
     step = step_time(time, data[:, STEP])
-    window = instants[instants >= step + SETTLE_PERIODS / fs]
-    samples = sample(time, vout, window)
+    window, samples, fs = ring_samples(time, vout, data[:, STEP], data[:, P1])
     fit = fit_ring(samples, fs)
 
     # Fitted ring: the predictor's pole started from the first two samples
@@ -38,10 +36,10 @@ def plot_ring(record, title, unit, scale, out):
 
     figure, axes = plt.subplots(figsize=(6.4, 3.0), dpi=100)
     shown = time >= step - 0.1 * (time[-1] - step)
-    axes.plot(time[shown] * scale, vout[shown], color="0.7", linewidth=0.6, label="vout")
-    axes.plot(window * scale, samples, ".", markersize=3, color="C0", label="end of phase 1")
-    axes.plot(window * scale, predicted, color="C3", linewidth=0.8, label="fitted pole")
-    axes.set_xlabel(f"time ({unit})")
+    axes.plot(time[shown] * 1e6, vout[shown], color="0.7", linewidth=0.6, label="vout")
+    axes.plot(window * 1e6, samples, ".", markersize=3, color="C0", label="end of phase 1")
+    axes.plot(window * 1e6, predicted, color="C3", linewidth=0.8, label="fitted pole")
+    axes.set_xlabel("time (us)")
     axes.set_ylabel("vout (V)")
     f0 = f"{fit.f0 / 1e6:.4g} MHz" if fit.f0 >= 1e6 else f"{fit.f0 / 1e3:.4g} kHz"
     axes.set_title(f"{title}: f0 {f0}, Q {fit.q:.3g} (schematic)", fontsize=9)
@@ -57,8 +55,8 @@ def main():
     parser.add_argument("fm_record")
     parser.add_argument("am_record")
     arguments = parser.parse_args()
-    plot_ring(arguments.fm_record, "FM ring at tt", "us", 1e6, ROOT / "doc" / "fm_ring_tt.png")
-    plot_ring(arguments.am_record, "AM ring at tt", "us", 1e6, ROOT / "doc" / "am_ring_tt.png")
+    plot_ring(arguments.fm_record, "FM ring at tt", ROOT / "doc" / "fm_ring_tt.png")
+    plot_ring(arguments.am_record, "AM ring at tt", ROOT / "doc" / "am_ring_tt.png")
     return 0
 
 
