@@ -7,7 +7,18 @@ CONFIG  := signoff/purif.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: setup cells ring test pytest signoff bench psr-paths plots clean
+.PHONY: help setup cells ring test pytest signoff bench psr-paths plots clean
+
+help:
+	@echo "make ring          FM ring of the whole filter at CORNER (default tt)"
+	@echo "make test          pytest, then signoff run on each configuration in signoff/"
+	@echo "make bench         one bench at one corner: make bench BENCH=settle CORNER=ss_hot"
+	@echo "make layout        op-amp core GDS into build/gds"
+	@echo "make layout-png    doc/opamp_layout.png from the GDS"
+	@echo "make crossings     shortest bench of each block at the range crossings, into runs/"
+	@echo "make psr-paths     supply-rejection share of vdda and vddsw at CORNER, into runs/"
+	@echo "make plots         ring plots of the README from fm_ring and am_ring at tt"
+	@echo "make clean         remove build/"
 
 # -----------------------------------------------------------------------------
 # Set-up and generated netlists
@@ -26,7 +37,7 @@ cells: cells/purif_caps.spice
 # -----------------------------------------------------------------------------
 # Main job and tests
 # -----------------------------------------------------------------------------
-ring: setup cells
+ring: setup cells layout
 	$(SIGNOFF) sim $(CONFIG) fm_ring --corner $(CORNER) --samples 0
 
 test: pytest signoff
@@ -34,15 +45,34 @@ test: pytest signoff
 pytest: setup cells
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cells
+signoff: setup cells layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 # One bench at one corner, for example: make bench BENCH=opamp_ac CORNER=ss_cold
-bench: setup cells
+bench: setup cells layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# -----------------------------------------------------------------------------
+# Op-amp core layout
+# -----------------------------------------------------------------------------
+.PHONY: layout layout-png
+
+KLAYOUT      ?= klayout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+build/gds/purif_opamp.gds: layout/purif_opamp.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd out=$@ -r layout/purif_opamp.py
+
+layout: build/gds/purif_opamp.gds
+
+doc/opamp_layout.png: build/gds/purif_opamp.gds layout/snapshot.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r layout/snapshot.py
+
+layout-png: doc/opamp_layout.png
 
 # -----------------------------------------------------------------------------
 # Longer records, outside CI
@@ -50,8 +80,13 @@ bench: setup cells
 psr-paths: setup cells
 	$(PYTHON) tools/psr_paths.py --corner $(CORNER)
 
+# Shortest bench of each block at the range crossings, two runs at a time
+.PHONY: crossings
+crossings: setup cells layout
+	$(PYTHON) tools/crossings.py
+
 # Plots for the README from the last fm_ring and am_ring runs at tt
-plots: setup cells
+plots: setup cells layout
 	$(SIGNOFF) sim $(CONFIG) fm_ring --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) am_ring --corner tt --samples 0
 	$(PYTHON) tools/plots.py build/signoff/purif.sim.fm_ring/spec/fm_ring/tt/ring.dat \

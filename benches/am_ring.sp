@@ -12,7 +12,7 @@
 .param tclk  = {1/fclk}
 .param tramp = 2u
 .param tstep = 30u
-.param tstop = 95u
+.param tstop = 66u
 
 * -----------------------------------------------------------------------------
 * Supply, shared with the receiver logic
@@ -47,7 +47,7 @@ Xnext   vout clkp vcmp vddn 0                    next_stage
 .control
 set num_threads=1
 save v(vout) v(vins) v(vcms) v(xdut.p1) v(vddpin) i(vsense)
-tran 1n 95u 0 5n
+tran 1n 66u 0 5n
 set wr_singlescale
 set wr_vecnames
 let vstep = v(vins) - v(vcms)

@@ -8,8 +8,13 @@
 * -----------------------------------------------------------------------------
 * Sources
 * -----------------------------------------------------------------------------
-vsw    swsrc  0      {vdd-0.05}
-rsw    swsrc  vddsw  1
+* vddsw through the filter's own rppd and 200 pF, so that the drop follows
+* the clock drive. The run starts from the drop that the filter sees (about
+* 0.15 V), because the 80 ns filter would not settle in the record.
+vsw    swsrc  0      {vdd}
+xrsw   swsrc  vddsw  0      rppd     w=5u  l=7.6u
+csw    vddsw  0      200p
+.ic v(vddsw)={vdd-0.15}
 vmid   midsrc 0      {vdd/2}
 rmid   midsrc mid    100
 cmid   mid    0      10p
@@ -24,27 +29,28 @@ xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb vddsw 0 purif_clockgen
 * -----------------------------------------------------------------------------
 * Switch load
 * -----------------------------------------------------------------------------
-* Both ends sit at mid so that the channel charge is present.
-xs_p1_1   mid mid p1  p1b  vddsw 0 purif_tgate
-xs_p1_2   mid mid p1  p1b  vddsw 0 purif_tgate
-xs_p1_3   mid mid p1  p1b  vddsw 0 purif_tgate
-xs_p1_4   mid mid p1  p1b  vddsw 0 purif_tgate
-xs_p1_5   mid mid p1  p1b  vddsw 0 purif_tgate
-xs_p2_1   mid mid p2  p2b  vddsw 0 purif_tgate
-xs_p2_2   mid mid p2  p2b  vddsw 0 purif_tgate
-xs_p2_3   mid mid p2  p2b  vddsw 0 purif_tgate
-xs_p2_4   mid mid p2  p2b  vddsw 0 purif_tgate
-xs_p2_5   mid mid p2  p2b  vddsw 0 purif_tgate
-xs_p1e_1  mid mid p1e p1eb vddsw 0 purif_tgate
-xs_p1e_2  mid mid p1e p1eb vddsw 0 purif_tgate
-xs_p1e_3  mid mid p1e p1eb vddsw 0 purif_tgate
-xs_p1e_4  mid mid p1e p1eb vddsw 0 purif_tgate
-xs_p1e_5  mid mid p1e p1eb vddsw 0 purif_tgate
-xs_p2e_1  mid mid p2e p2eb vddsw 0 purif_tgate
-xs_p2e_2  mid mid p2e p2eb vddsw 0 purif_tgate
-xs_p2e_3  mid mid p2e p2eb vddsw 0 purif_tgate
-xs_p2e_4  mid mid p2e p2eb vddsw 0 purif_tgate
-xs_p2e_5  mid mid p2e p2eb vddsw 0 purif_tgate
+* The filter's count on each phase: four on p1, p2 and p2e, seven on p1e
+* (six x1 resets and A2's virtual ground). Both ends sit at mid so that the
+* channel charge is present.
+xs_p1_1   mid mid p1 p1b    vddsw 0 purif_tgate
+xs_p1_2   mid mid p1 p1b    vddsw 0 purif_tgate
+xs_p1_3   mid mid p1 p1b    vddsw 0 purif_tgate
+xs_p1_4   mid mid p1 p1b    vddsw 0 purif_tgate
+xs_p2_1   mid mid p2 p2b    vddsw 0 purif_tgate
+xs_p2_2   mid mid p2 p2b    vddsw 0 purif_tgate
+xs_p2_3   mid mid p2 p2b    vddsw 0 purif_tgate
+xs_p2_4   mid mid p2 p2b    vddsw 0 purif_tgate
+xs_p1e_1  mid mid p1e p1eb  vddsw 0 purif_tgate
+xs_p1e_2  mid mid p1e p1eb  vddsw 0 purif_tgate
+xs_p1e_3  mid mid p1e p1eb  vddsw 0 purif_tgate
+xs_p1e_4  mid mid p1e p1eb  vddsw 0 purif_tgate
+xs_p1e_5  mid mid p1e p1eb  vddsw 0 purif_tgate
+xs_p1e_6  mid mid p1e p1eb  vddsw 0 purif_tgate
+xs_p1e_7  mid mid p1e p1eb  vddsw 0 purif_tgate
+xs_p2e_1  mid mid p2e p2eb  vddsw 0 purif_tgate
+xs_p2e_2  mid mid p2e p2eb  vddsw 0 purif_tgate
+xs_p2e_3  mid mid p2e p2eb  vddsw 0 purif_tgate
+xs_p2e_4  mid mid p2e p2eb  vddsw 0 purif_tgate
 
 * -----------------------------------------------------------------------------
 * On-resistance probe

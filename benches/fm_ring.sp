@@ -12,7 +12,7 @@
 .param tclk  = {1/fclk}
 .param tramp = 200n
 .param tstep = 0.7u
-.param tstop = 2.7u
+.param tstop = 2.2u
 
 * -----------------------------------------------------------------------------
 * Supply, shared with the receiver logic
@@ -48,7 +48,7 @@ Xnext   vout clkp vcmp vddn 0                    next_stage
 set num_threads=1
 save v(vout) v(vins) v(vcms) v(xdut.p1) v(vddpin) i(vsense)
 save v(xdut.vddsw) v(xdut.p1b) v(xdut.p1e) v(xdut.p1eb) v(xdut.p2) v(xdut.p2b) v(xdut.p2e) v(xdut.p2eb)
-tran 0.1n 2.7u 0 0.5n
+tran 0.1n 2.2u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 let vstep = v(vins) - v(vcms)

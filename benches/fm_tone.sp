@@ -8,14 +8,19 @@
 * -----------------------------------------------------------------------------
 * Stimulus
 * -----------------------------------------------------------------------------
-* The first run puts the tone on vin, the second on the supply.
+* Both runs carry the same tone on vin and the supply ripple in opposite
+* signs. Their half sum holds the signal and their half difference the supply
+* response, without the start-up ring, which is a hundred times the supply
+* response when the fit window (tfit, given to tone_post.py) opens.
 .param fclk   = 42.8meg
 .param tclk   = {1/fclk}
 .param ftone  = 10.7meg
 .param tramp  = 200n
-.param ton    = 0.3u
+.param ton    = 0.2u
+.param tfit   = 0.5u
+.param tstop  = 2.2u
 .param signal = 25m
-.param ripple = 0
+.param ripple = 10m
 
 * -----------------------------------------------------------------------------
 * Supply, shared with the receiver logic
@@ -53,13 +58,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
-tran 0.1n 3.9u 0 0.5n
-wrdata tone_sig.dat v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
-alterparam signal = 0
-alterparam ripple = 10m
+tran 0.1n 2.2u 0 0.5n
+wrdata tone_plus.dat v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
+alterparam ripple = -10m
 reset
-save v(vout) v(vinp) v(vddpin) v(xdut.p1)
-tran 0.1n 3.9u 0 0.5n
-wrdata tone_vdd.dat v(vout) v(vinp) v(vddpin) v(xdut.p1)
+save v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
+tran 0.1n 2.2u 0 0.5n
+wrdata tone_minus.dat v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
 .endc
 .end

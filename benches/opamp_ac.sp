@@ -2,11 +2,29 @@
 * opamp_ac.sp  Op-amp open-loop response into 2 pF, FM and AM
 * =============================================================================
 
+* The extraction leaves floating wire nodes on 1e15 ohm to ground, which
+* made the AM open loop at ss_cold numerical noise (a 141 degree margin).
+* 1e12 ohm from every node keeps the AC matrix well conditioned.
+.option rshunt=1e12
+
 * -----------------------------------------------------------------------------
 * Supplies and references
 * -----------------------------------------------------------------------------
-vsup   sup    0      dc {vdd-0.3} ac 0
-rsup   sup    vdda   1
+* vdda through the filter's two rppd bars and 670 pF, with the second op-amp
+* drawing its share, so that the level follows the corner as in the filter
+vsup   sup    0      dc {vdd} ac 0
+xra1   sup    vdda   0      rppd      w=10u  l=5.1u
+xra2   sup    vdda   0      rppd      w=10u  l=5.1u
+xca1   vdda   0      cap_cmim w=211u l=211u
+xca2   vdda   0      cap_cmim w=211u l=211u
+xca3   vdda   0      cap_cmim w=211u l=211u
+xca4   vdda   0      cap_cmim w=211u l=211u
+xca5   vdda   0      cap_cmim w=211u l=211u
+xca6   vdda   0      cap_cmim w=211u l=211u
+xca7   vdda   0      cap_cmim w=211u l=211u
+xca8   vdda   0      cap_cmim w=211u l=211u
+xca9   vdda   0      cap_cmim w=211u l=211u
+xca10  vdda   0      cap_cmim w=211u l=211u
 vsense vdda   vddop  0
 vcm    cmsrc  0      {vdd/2}
 rcm    cmsrc  inp    100
@@ -23,16 +41,28 @@ rrange rsrc   range  1k
 * -----------------------------------------------------------------------------
 * Device under test
 * -----------------------------------------------------------------------------
-* The second bias output idles on vdda
-xbias  iref   range  ib1   vdda   vdda   0  purif_bias
+* The second bias output feeds the filter's other op-amp, a follower at vcm
+xbias  iref   range  ib1   ib2    vdda   0  purif_bias
 xopamp inp    inn    out   ib1    vddop  0  purif_opamp
 cload  out    0      2p
+xother inp    out2   out2  ib2    vdda   0  purif_opamp
+cload2 out2   0      2p
 
 * Open-loop drive. The inductor closes the loop at DC and the capacitor injects
 * the test signal, both with corners far below the 1 Hz start of the sweep.
-lloop  out    inn    1meg
+* vshift sets the output's DC level with the inputs at vcm.
+vshift out    outs   dc 0
+lloop  outs   inn    1meg
 cinj   inn    drive  1
 vdrive drive  0      dc 0 ac 1
+
+* out_p copy for its saturation voltage, which the extraction's renumbered
+* devices do not give. It sees out_p's three node voltages from its own
+* sources and loads nothing.
+eps    probe_s 0     vddop 0       1
+epg    probe_g 0     xopamp.v1 0   1
+epd    probe_d 0     out   0       1
+xprobe probe_d probe_g probe_s probe_s sg13_hv_pmos w=240u l=0.5u ng=40 as=49.2p ad=45.6p ps=280.4u pd=255.2u
 
 .control
 set num_threads=1
@@ -45,6 +75,31 @@ let iq = 1e3 * i(vsense)
 if (iq > 0) & (iq < 100)
   echo "iq_ma = $&iq"
 end
+let vdda_level = v(vddop)
+if (vdda_level > 1) & (vdda_level < 4)
+  echo "vdda_v = $&vdda_level"
+end
+
+* Zero-resistor gate generators: drain of the v1 replica's sink and
+* source-drain of the loop-2 gate source
+let zero1_sink = v(xopamp.vzg1)
+let zero2_source = v(vddop) - v(xopamp.vzg2)
+if (zero1_sink > -1) & (zero1_sink < 4) & (zero2_source > -1) & (zero2_source < 4)
+  echo "zero1_sink_fm_v = $&zero1_sink"
+  echo "zero2_source_fm_v = $&zero2_source"
+end
+
+* -----------------------------------------------------------------------------
+* out_p at A2's swing limit
+* -----------------------------------------------------------------------------
+* vout at vcm + 0.6 V, the a2_swing limit of 1.2 times the rated 0.5 V
+alter vshift dc=0.6
+op
+let outp_margin = v(probe_s) - v(probe_d) - @n.xprobe.nsg13_hv_pmos[vdss]
+if (outp_margin > -3) & (outp_margin < 3)
+  echo "outp_margin_v = $&outp_margin"
+end
+alter vshift dc=0
 
 * -----------------------------------------------------------------------------
 * FM open loop
@@ -79,7 +134,7 @@ end
 * -----------------------------------------------------------------------------
 * FM supply path at f0
 * -----------------------------------------------------------------------------
-* Differential gain, then the vdda gain, at 10.7 MHz
+* Differential gain, then the gain from vdda, at 10.7 MHz
 ac lin 1 10.7e6 10.7e6
 let adm_f0 = db(-v(out) / v(inn))
 set adm_f0 = "$&adm_f0"
@@ -87,7 +142,7 @@ set adm_f0 = "$&adm_f0"
 alter vdrive acmag=0
 alter vsup acmag=1
 ac lin 1 10.7e6 10.7e6
-let psrr = $adm_f0 - db(v(out))
+let psrr = $adm_f0 - db(v(out) / v(vddop))
 if (psrr > -100) & (psrr < 200)
   echo "psrr_f0_db = $&psrr"
 end
@@ -98,6 +153,13 @@ alter vdrive acmag=1
 * AM open loop
 * -----------------------------------------------------------------------------
 alter vrange dc=0
+op
+let zero1_sink = v(xopamp.vzg1)
+let zero2_source = v(vddop) - v(xopamp.vzg2)
+if (zero1_sink > -1) & (zero1_sink < 4) & (zero2_source > -1) & (zero2_source < 4)
+  echo "zero1_sink_am_v = $&zero1_sink"
+  echo "zero2_source_am_v = $&zero2_source"
+end
 ac dec 40 1 10g
 let gain = -v(out) / v(inn)
 let gmag = db(gain)

@@ -43,7 +43,7 @@ CL8   o8   vss  1p
 * a 28-unit Cin and four unit switches. The far plate returns to vcm in both
 * phases, standing in for the second section's virtual ground.
 .subckt next_stage vin clk vcm vdd vss
-RSW   vdd   vddsw 100
+RSW   vdd   vddsw 400
 CSW   vddsw vss   200p
 Xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb vddsw vss  purif_clockgen
 XCIN  xin  nin  vss  purif_cin

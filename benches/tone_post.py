@@ -10,41 +10,65 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from purif.tonefit import measure_tone, settling_start  # noqa: E402
-from purif.waveform import read_columns, record, report  # noqa: E402
+from purif.tonefit import fit_tone_ring  # noqa: E402
+from purif.waveform import (WaveformError, read_columns, record, report,  # noqa: E402
+                            sample, sample_instants)
 
-# tone_sig.dat and tone_vdd.dat columns (tone_sig.dat adds A2's output)
+# tone_plus.dat and tone_minus.dat columns
 TIME, VOUT, VIN, VDD_PIN, P1, V2 = range(6)
+CLOCK_MATCH = 0.01  # of a clock period, between the sampling instants of the two runs
 
 
-def amplitudes(name, columns, frequency, start):
-    data = read_columns(record(name), max(columns + [P1]) + 1)
-    time, p1 = data[:, TIME], data[:, P1]
-    return [measure_tone(time, data[:, column], p1, frequency, start).amplitude
-            for column in columns]
+def window(data, start):
+    """Sampling instants of one run from start to its end."""
+    instants, fs = sample_instants(data[:, TIME], data[:, P1])
+    return instants[instants >= start], fs
+
+
+def split(plus, minus, start):
+    """Half sum and half difference of the two runs at each column, sampled together."""
+    instants, fs = window(plus, start)
+    other, _ = window(minus, start)
+    count = min(len(instants), len(other))
+    if abs(len(instants) - len(other)) > 1 or \
+            np.max(np.abs(instants[:count] - other[:count])) > CLOCK_MATCH / fs:
+        raise WaveformError("the two tone runs do not share their clock")
+    instants = instants[:count]
+
+    def half(column, sign):
+        return 0.5 * (sample(plus[:, TIME], plus[:, column], instants)
+                      + sign * sample(minus[:, TIME], minus[:, column], instants))
+
+    return instants, half
 
 
 def measure(arguments):
     frequency = arguments.frequency_mhz * 1e6
-    start = settling_start(arguments.tone_on_us * 1e-6, frequency, arguments.q,
-                           arguments.constants)
+    plus = read_columns(record("tone_plus.dat"), 6)
+    minus = read_columns(record("tone_minus.dat"), 6)
+    instants, half = split(plus, minus, arguments.start_us * 1e-6)
 
-    output, vin, v2 = amplitudes("tone_sig.dat", [VOUT, VIN, V2], frequency, start)
-    gain_db = 20 * np.log10(output / vin)
+    # Signal in the half sum, supply response in the half difference. Every
+    # record but the output's own is fitted at the output's pole, because a
+    # small ring beside a large tone leaves its pole poorly determined.
+    output = fit_tone_ring(instants, half(VOUT, +1), frequency)
+    pole = (output.radius, output.angle)
+    vin = fit_tone_ring(instants, half(VIN, +1), frequency, pole)
+    v2 = fit_tone_ring(instants, half(V2, +1), frequency, pole)
+    output_vdd = fit_tone_ring(instants, half(VOUT, -1), frequency, pole)
+    vdd = fit_tone_ring(instants, half(VDD_PIN, -1), frequency, pole)
 
-    output_vdd, vdd = amplitudes("tone_vdd.dat", [VOUT, VDD_PIN], frequency, start)
-    psr_db = gain_db - 20 * np.log10(output_vdd / vdd)
+    gain_db = 20 * np.log10(output.amplitude / vin.amplitude)
+    psr_db = gain_db - 20 * np.log10(output_vdd.amplitude / vdd.amplitude)
     return {"gain_db": gain_db, "psr_db": psr_db,
-            "vout_mv": output * 1e3, "v2_ratio": v2 / output}
+            "vout_mv": output.amplitude * 1e3, "v2_ratio": v2.amplitude / output.amplitude}
 
 
 def main():
     parser = argparse.ArgumentParser(description="Tone figures from $SIGNOFF_DIR/tone_*.dat")
-    parser.add_argument("--tone-on-us", type=float, default=0.5, help="tone start (us)")
+    parser.add_argument("--start-us", type=float, default=0.5,
+                        help="fit window start (us), once the bias and vcm filter have settled")
     parser.add_argument("--frequency-mhz", type=float, default=10.7, help="tone frequency (MHz)")
-    parser.add_argument("--q", type=float, default=20.0, help="Q that sets the settling time")
-    parser.add_argument("--constants", type=float, default=7.0,
-                        help="decay time constants between tone start and fit window")
     arguments = parser.parse_args()
     return report("tone_post", lambda: measure(arguments))
 

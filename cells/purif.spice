@@ -11,10 +11,12 @@
 * -----------------------------------------------------------------------------
 * Supply filters
 * -----------------------------------------------------------------------------
-* vdda: 75 ohm into 600 pF, pole at 3.5 MHz, about 10 dB at 10.7 MHz.
+* vdda: 68 ohm into 670 pF, pole at 3.5 MHz, about 10 dB at 10.7 MHz. The
+* drop, 0.39 V at the slow corners, is out_p's headroom: at 75 ohm out_p kept
+* only 0.097 V beyond saturation with A2 at its swing limit at ss_hot.
 * Two rppd bars in parallel keep the current density near 0.1 mA/um.
-XRA1   vdd   vdda  vss  rppd w=10u l=5.8u
-XRA2   vdd   vdda  vss  rppd w=10u l=5.8u
+XRA1   vdd   vdda  vss  rppd w=10u l=5.1u
+XRA2   vdd   vdda  vss  rppd w=10u l=5.1u
 XCA1   vdda  vss   cap_cmim w=211u l=211u
 XCA2   vdda  vss   cap_cmim w=211u l=211u
 XCA3   vdda  vss   cap_cmim w=211u l=211u
@@ -24,6 +26,7 @@ XCA6   vdda  vss   cap_cmim w=211u l=211u
 XCA7   vdda  vss   cap_cmim w=211u l=211u
 XCA8   vdda  vss   cap_cmim w=211u l=211u
 XCA9   vdda  vss   cap_cmim w=211u l=211u
+XCA10  vdda  vss   cap_cmim w=211u l=211u
 
 * vddsw: 400 ohm into 200 pF for the clock generator and switch wells, pole
 * at 2 MHz. With 100 ohm the switch drivers' rail was the larger supply path
@@ -43,9 +46,15 @@ XCS5   vddsw vss   cap_cmim w=163u l=163u
 * the 100 ohm source in about 1 ns.
 XCV1   vcm   vss   cap_cmim w=58u l=58u
 XCV2   vcm   vss   cap_cmim w=58u l=58u
-* op-amp + inputs through 12.5 kohm and 4 pF (50 ns)
-XRV1   vcm   vcmf  vss  rppd w=0.5u l=24u
-XCV4   vcmf  vss   cap_cmim w=52u l=52u
+* op-amp + inputs through 1.25 kohm and 40 pF (50 ns). Each phase kicks the
+* pin one way and the next phase back, so vcmf carries a small ripple
+* between the phase ends that the 40 pF keeps below 0.3 mV, and the input
+* pairs' own kick with it. With 12.5 kohm and 4 pF the kick left a 43 ns
+* tail of +0.75% after every A1 step. Taking the pin directly was worse,
+* because A1's integrating current flows out of the pin for the whole
+* phase, and a second section was too slow to start.
+XRV1   vcm   vcmf  vss  rppd w=1u   l=4.6u
+XCV4   vcmf  vss   cap_cmim w=163u l=163u
 
 * -----------------------------------------------------------------------------
 * Bias, clock and op-amps
@@ -59,7 +68,9 @@ XA2    vcmf vg2 v2 ib2 vdda vss                         purif_opamp
 * Integrator 1
 * -----------------------------------------------------------------------------
 * Cin, Cf and Cq share their top plate x1, which meets vcm in phase 1 and the
-* virtual ground in phase 2. Three unit switches carry the 1.65 pF of x1.
+* virtual ground in phase 2. Six unit switches reset x1, because whatever
+* A2 still moves through Cf at release is charge against the 50 fF of Cq.
+* Three carry it to the virtual ground.
 XC1    vg1  v1   vss  purif_c1
 XCIN   x1   nin  vss  purif_cin
 XCF    x1   nf   vss  purif_cf
@@ -74,6 +85,9 @@ XSQ2   nq   vcm  p1  p1b  vddsw vss  purif_tgate
 XSX1A  x1   vcm  p1e p1eb vddsw vss  purif_tgate
 XSX1B  x1   vcm  p1e p1eb vddsw vss  purif_tgate
 XSX1C  x1   vcm  p1e p1eb vddsw vss  purif_tgate
+XSX1D  x1   vcm  p1e p1eb vddsw vss  purif_tgate
+XSX1E  x1   vcm  p1e p1eb vddsw vss  purif_tgate
+XSX1F  x1   vcm  p1e p1eb vddsw vss  purif_tgate
 XSG1A  x1   vg1  p2e p2eb vddsw vss  purif_tgate
 XSG1B  x1   vg1  p2e p2eb vddsw vss  purif_tgate
 XSG1C  x1   vg1  p2e p2eb vddsw vss  purif_tgate

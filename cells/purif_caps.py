@@ -11,6 +11,7 @@ Run from the project root: python3 cells/purif_caps.py
 from pathlib import Path
 
 UNIT_SIDE_UM = 4.08        # 25 fF of cap_cmim at 1.5 fF/um2
+UNIT_FF      = 25.0
 BOTTOM_PLATE_FF = 1.5      # bottom plate and its strap, per unit
 TOP_PLATE_FF = 0.8         # top-plate strap, per unit
 

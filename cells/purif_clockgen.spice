@@ -35,10 +35,11 @@ xmp_inv1e   early1n    nand1   vddsw    vddsw  sg13_hv_pmos  w=6u   l=0.5u  as=2
 
 * lead delay
 * The rppd in series varies less than the MOS delay around it, which keeps
-* the lead inside its window from ff cold to ss hot.
+* the lead inside its window from ff cold to ss hot. Phase 1's is longer
+* because p1e carries seven switches to p2e's four.
 xmn_dly1    delay1     nand1    vss      vss    sg13_hv_nmos  w=3u   l=0.6u  as=1.02p  ad=1.02p  ps=6.68u   pd=6.68u
 xmp_dly1    delay1     nand1    vddsw    vddsw  sg13_hv_pmos  w=6u   l=0.5u  as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u
-xr_dly1     delay1     delay1r  vss      rppd   w=0.5u  l=3u
+xr_dly1     delay1     delay1r  vss      rppd   w=0.5u  l=4.8u
 xmn_late1   late1      delay1r  vss      vss    sg13_hv_nmos  w=6u   l=0.6u  as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u
 xmp_late1   late1      delay1r  vddsw    vddsw  sg13_hv_pmos  w=12u  l=0.5u  as=4.08p  ad=4.08p  ps=24.68u  pd=24.68u
 
@@ -54,7 +55,7 @@ xmn_load1   load1      late1   vss      vss    sg13_hv_nmos  w=3u   l=0.6u  as=1
 xmp_load1   load1      late1   vddsw    vddsw  sg13_hv_pmos  w=6u   l=0.5u  as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u
 
 * output drivers
-* Each drives five unit switches and their dummies.
+* Each drives four unit switches and their dummies, p1e seven.
 xmn_drv1e   p1e        early1p  vss    vss    sg13_hv_nmos  w=8u   l=0.6u  as=2.72p  ad=2.72p  ps=16.68u  pd=16.68u
 xmp_drv1e   p1e        early1p  vddsw  vddsw  sg13_hv_pmos  w=16u  l=0.5u  as=5.44p  ad=5.44p  ps=32.68u  pd=32.68u
 xmn_drv1eb  p1eb       early1n  vss    vss    sg13_hv_nmos  w=10u  l=0.6u  as=3.4p   ad=3.4p   ps=20.68u  pd=20.68u

@@ -20,17 +20,32 @@ xtail1     tail1  nbias  vss    vss    sg13_hv_nmos  w=120u  l=1u    ng=15 as=26
 xtail2     tail2  ibias  vdda   vdda   sg13_hv_pmos  w=50u  l=0.5u  ng=10 as=11p   ad=9.5p  ps=64.4u  pd=53.8u
 
 * Replica of v1, at the stage-1 load density (4.8u/18u for 40 uA/150 uA)
-xrep_n     vrep   nbias  vss    vss    sg13_hv_nmos  w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xrep_n     vzg1   nbias  vss    vss    sg13_hv_nmos  w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xrep_p     vrep   vrep   vdda   vdda   sg13_hv_pmos  w=4.8u l=0.5u  ng=1  as=1.632p ad=1.632p ps=10.28u pd=10.28u
+
+* Zero-resistor gate, loop 1
+* xzg1 hangs below the v1 replica in the same 40 uA, so vzg1 sits one VSG
+* under v1's quiescent level and xrz1 copies its overdrive. Its own well,
+* tied to vrep, keeps body effect from eating the 0.39 V that xrep_n has left
+* at ss_cold.
+xzg1       vzg1   vzg1   vrep   vrep   sg13_hv_pmos  w=16u  l=0.5u  ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u
+
+* Zero-resistor gate, loop 2
+* vx2 copies v2 at the stage-2 load density (20 uA in 1.6u against 100 uA
+* in 8u), and xzg2 stacks one VGS on it with the same body bias as xrz2.
+xzs2       vzg2   ibias  vdda   vdda   sg13_hv_pmos  w=5u   l=0.5u  ng=1  as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+xzg2       vzg2   vzg2   vx2    vss    sg13_hv_nmos  w=4u   l=0.45u ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xzr2       vx2    vx2    vss    vss    sg13_hv_nmos  w=1.6u l=0.45u ng=1  as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * -----------------------------------------------------------------------------
 * Stage 1
 * -----------------------------------------------------------------------------
 * v1 sits on the inp side, so v1 falls when inp rises. The pair carries
-* 150 uA a side for gm1, which sets the integrators' settling. The load runs
-* near 0.35 V of overdrive to leave VDS for tail 2.
-xin_p      v1     inp    tail1  vss    sg13_hv_nmos  w=45u  l=0.45u ng=9  as=10.8p  ad=8.55p  ps=64.32u pd=48.42u
-xin_n      d1     inn    tail1  vss    sg13_hv_nmos  w=45u  l=0.45u ng=9  as=10.8p  ad=8.55p  ps=64.32u pd=48.42u
+* 150 uA a side, and its width buys gm1, which sets the integrators'
+* settling. 60 um gives 15% more than 45 um. At 90 um the drawn core lost
+* its FM phase margin at ff_cold (52 degrees). The load runs near 0.35 V of overdrive to leave VDS for tail 2.
+xin_p      v1     inp    tail1  vss    sg13_hv_nmos  w=60u  l=0.45u ng=12 as=12.9p  ad=11.4p  ps=75.16u pd=64.56u
+xin_n      d1     inn    tail1  vss    sg13_hv_nmos  w=60u  l=0.45u ng=12 as=12.9p  ad=11.4p  ps=75.16u pd=64.56u
 xload1_d   d1     d1     vdda   vdda   sg13_hv_pmos  w=18u  l=0.5u  ng=3  as=6.12p ad=3.42p ps=38.04u pd=19.14u
 xload1_o   v1     d1     vdda   vdda   sg13_hv_pmos  w=18u  l=0.5u  ng=3  as=6.12p ad=3.42p ps=38.04u pd=19.14u
 
@@ -56,23 +71,18 @@ xout_p     out    v1     vdda   vdda   sg13_hv_pmos  w=240u l=0.5u  ng=40 as=49.
 * -----------------------------------------------------------------------------
 * Nested Miller loops
 * -----------------------------------------------------------------------------
-* Cm1 0.73 pF and Cm2 0.43 pF with Rz 0.8 and 1.6 kohm (3 and 6 squares of
-* rppd). Cm2 sets how the feedforward doublet settles: smaller values leave a
-* slow tail below the final value, larger ones above it. The zero resistors
-* hold 55 degrees in AM, where 1/gm of every stage is eight times larger.
+* Cm1 0.6 pF, down from 0.73 pF, so that A1 settles in a 10 ns phase at
+* ss_hot. The zero resistors are triode devices that follow 1/gm: about
+* 0.8 and 1.8 kohm in FM, three to five times that in AM, where fixed rppd
+* left 50 degrees of phase margin. The rppd stubs set a floor.
+* Cm2 0.38 pF holds the FM phase margin at ff_cold against the faster
+* input pair.
 * The bottom plates face out, the low-impedance node.
-xrm1       v1     cm1    vss           rppd          w=2u   l=6u
-xcm1       cm1    out                  cap_cmim      w=22u  l=22u
-xrm2       v2     cm2    vss           rppd          w=2u   l=12u
-xcm2       cm2    out                  cap_cmim      w=17u  l=17u
-
-* -----------------------------------------------------------------------------
-* Estimated wire loads
-* -----------------------------------------------------------------------------
-xwire_v1   v1     vss                  cparasitic    c=10f
-xwire_v2   v2     vss                  cparasitic    c=10f
-xwire_out  out    vss                  cparasitic    c=30f
-xplate_cm1 out    vss                  cparasitic    c=5f
-xplate_cm2 out    vss                  cparasitic    c=3f
+xrz1       v1     vzg1   rz1    v1     sg13_hv_pmos  w=64u  l=0.5u  ng=8  as=14.6p ad=12.2p ps=83.64u pd=67.04u
+xrm1       rz1    cm1    vss           rppd          w=2u   l=1u
+xcm1       cm1    out                  cap_cmim      w=20u  l=20u
+xrz2       v2     vzg2   rz2    vss    sg13_hv_nmos  w=20u  l=0.45u ng=4  as=5.3p  ad=3.8p  ps=32.12u pd=21.52u
+xrm2       rz2    cm2    vss           rppd          w=2u   l=1u
+xcm2       cm2    out                  cap_cmim      w=16u  l=16u
 
 .ends purif_opamp

@@ -115,9 +115,9 @@ The findings are listed in the order they were raised.
      - The op-amp rows that must hold on the extracted op-amp can pass on
        the schematic, and no configuration asks for DRC or LVS.
      - An analog configuration for purif_opamp holding the three op-amp rows
-       on the netlist extracted in that run, once the core is drawn. Until
-       then the rows are judged on the schematic only.
-     - pending (opamp_layout), not built yet
+       on the netlist extracted in that run, with DRC and LVS.
+     - signoff/opamp.toml (opamp_ac on the extracted core at every corner,
+       drc, lvs), and the op-amp's layout key in signoff/purif.toml
    * - S3
      - medium
      - Two cascaded sections at 26 dB each overdrive the second input by
@@ -126,7 +126,145 @@ The findings are listed in the order they were raised.
        and levels, noise and supply rejection budgeted for the cascade.
      - pending (cascade), not built yet
 
-3. Checked and found sound
+3. Review of the first cut
+==========================
+
+The first whole-filter cut met every row at tt on the schematic and missed
+the slow corners. It was reviewed with scratch benches at tt and ss_hot
+(per-phase probes, a closed-loop settling bench of A1, operating points).
+The findings and what covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - high
+     - Q 62 at ss_hot and 27 at ss_cold. A2 still moves when x1 is
+       released, and through Cf it drags x1 off vcm (12 mV per volt of v1
+       at ss_hot), which cancels most of the 2-unit damping.
+     - Six reset switches on x1, a faster A2, vcm decoupling kept at 10 pF.
+     - settle bench rows x1_release_v1 and x1_release_v2, fm_ring q
+       (fm_q) at every corner
+   * - F2
+     - high
+     - f0 10.244 MHz at ss_hot. A1 ends its phase 3% short with one time
+       constant set by gm1/Cm1.
+     - Cm1 from 0.73 to 0.6 pF and a 60 um input pair. The AM phase
+       margin comes back from triode zero resistors that follow 1/gm,
+       each with its own gate generator.
+     - settle bench row a1_settling, fm_ring f0 (fm_f0) at every corner
+   * - F3
+     - medium
+     - A +0.75% tail with a 43 ns time constant after every A1 step, from
+       vcmf (12.5 kohm, 4 pF) kicked by the op-amp inputs.
+     - vcmf is 1.25 kohm into 40 pF. A direct tie to the pin was tried and
+       was worse (design notes, section 8).
+     - settle bench rows a1_settling and a2_settling
+   * - F4
+     - high
+     - fm_tone read 0.4 dB of supply rejection at ss_hot from an undecayed
+       start-up ring, and printed it instead of failing.
+     - The tone fit carries the filter's own ring and fails on its
+       residual. Both tones stay at 10.7 MHz in two records.
+     - tests/test_tonefit.py (ring beside the tone, f0 1.5% off), fm_tone
+       at every corner
+   * - F5
+     - high
+     - 19.86 mW at tt and up to 20.56 mW over the ten mismatch samples.
+     - The replica now sits below the zero-resistor gate, which trims the
+       output-stage current.
+     - fm_power, own row fm_power_mismatch on the ten samples
+   * - F6
+     - medium
+     - AM phase margin 55.7 degrees at ff_cold on the schematic.
+     - Triode zero resistors that follow 1/gm.
+     - opamp_ac pm_am in both configurations, on the extracted core
+   * - F7
+     - low
+     - opamp_ac supplied the op-amp at vdd - 0.3 V, where the filter's
+       vdda sits 0.42 to 0.46 V down at the slow corners.
+     - Both op-amp benches feed vdda through the filter's rppd bars and
+       capacitors with the second op-amp drawing its share.
+     - opamp_ac (vdda_v), opamp_core.sp
+   * - F8
+     - high
+     - CI took 49 to 59 minutes and one fm_ring run did not finish.
+     - Shorter ring and tone records, chosen from tests on synthetic
+       records of the benches' sample counts.
+     - tests/test_ringfit.py, tests/test_tonefit.py, the CI time in the
+       closing note
+   * - F9
+     - low
+     - Stale figures: the clock driver comment, the next-stage vddsw
+       resistor, the clock_phases supply.
+     - Mended. clock_phases takes vddsw through the filter's own rppd and
+       loads each phase with the filter's switch count.
+     - clock_phases rows at every corner
+   * - F10
+     - medium
+     - Q 21.5 at tt and 23.2 at ff_cold against 20.41 from the ratios.
+     - The settle bench showed a slow tail of the feedforward doublet.
+       Cm2 at 0.38 pF balances it.
+     - fm_q at every corner, settle rows
+
+4. Review of the revision
+=========================
+
+The revised plan was read by one reviewer who worked cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - high
+     - Moving output-stage current into stage 1 buys no settling and
+       loses AM phase margin into 2 pF.
+     - The output stage keeps 2 mA. Settling comes from Cm1 and the input
+       pair, the phase margin from the zero resistors.
+     - opamp_ac at ff_cold, settle at ss_hot
+   * - V2
+     - high
+     - A triode zero resistor on v1 needs a gate above vdda (NMOS) or near
+       0.05 V with its well at vdda (PMOS).
+     - A PMOS triode device in its own well tied to v1, gated from a PMOS
+       diode in its own well below the v1 replica. The second loop uses an
+       NMOS triode device on v2 gated one VGS above a v2 replica.
+     - own rows zero1_sink_fm, zero1_sink_am, zero2_source_fm and
+       zero2_source_am (opamp_ac operating points at every corner)
+   * - V3
+     - high
+     - Two tones at two frequencies in one record bias psr_db by the
+       filter's own response.
+     - Both tones at 10.7 MHz in two records, each fitted with the ring.
+     - tests/test_tonefit.py, fm_tone
+   * - V4
+     - medium
+     - out_p keeps 0.14 V at vout 2.0 V and 0.02 V with A2 at its swing
+       limit at ss_hot.
+     - vdda filter at 68 ohm into 670 pF, which keeps its 3.5 MHz pole and
+       drops 0.39 V instead of 0.44 V. out_p's margin at vcm + 0.6 V is
+       printed from an operating point at every corner.
+     - own row outp_headroom (opamp_ac outp_margin_v, at least 0.1 V)
+   * - V5
+     - medium
+     - 50 pF of vcm decoupling is still moving at release and lowers f0 by
+       about 0.36%.
+     - vcm decoupling stays at 10 pF.
+     - settle rows x1_release_v1 and x1_release_v2
+
+5. Checked and found sound
 ==========================
 
 Both Miller loops invert through stages two and three and the feedforward

@@ -1,43 +1,162 @@
 # =============================================================================
-# tonefit.py  Least-squares tone fit on clock-sampled records
+# tonefit.py  Tone fits on clock-sampled records, beside the ring
 # =============================================================================
 from dataclasses import dataclass
 
 import numpy as np
 
-from purif.waveform import WaveformError, sample, sample_instants
+from purif.ringfit import project, refine_pole, ring_columns, search_pole
+from purif.waveform import WaveformError
 
-MIN_SAMPLES         = 8
-SETTLING_CONSTANTS  = 7
+MIN_SAMPLES     = 16
+MAX_RESIDUAL    = 0.02   # fit residual over the record's RMS about its mean
+MAX_INFLATION   = 50.0   # tone variance over that of a lone tone in the same noise
+MAX_TONE_ERROR  = 0.003  # standard error of the tone amplitude over the amplitude
+EXPLAINED       = 1e-7   # plain-fit residual over the record's RMS that leaves no ring
+RING_PARAMETERS = 7      # tone 2, constant 1, ring amplitude 2, pole 2
 
 
 @dataclass
 class Tone:
-    amplitude:  float
-    phase:      float  # rad, of A*cos + B*sin written as amplitude*cos(wt - phase)
-    offset:     float
-    count:      int
+    amplitude:      float
+    phase:          float  # rad, of A*cos + B*sin written as amplitude*cos(wt - phase)
+    offset:         float
+    count:          int
+    residual:       float = 0.0  # RMS
+    ring_amplitude: float = 0.0  # at the first sample
+    radius:         float = 0.0
+    angle:          float = 0.0  # rad a sample
+    inflation:      float = 1.0
+
+
+# -----------------------------------------------------------------------------
+# Plain tone
+# -----------------------------------------------------------------------------
+def _tone_columns(instants, frequency):
+    omega_t = 2 * np.pi * frequency * instants
+    return np.column_stack((np.cos(omega_t), np.sin(omega_t), np.ones(len(omega_t))))
+
+
+def _rms(values):
+    return float(np.sqrt(np.mean(values ** 2)))
+
+
+def _record(instants, samples):
+    instants = np.asarray(instants, dtype=float)
+    x = np.asarray(samples, dtype=float)
+    if len(x) < MIN_SAMPLES:
+        raise WaveformError(f"{len(x)} tone samples, expected at least {MIN_SAMPLES}")
+    if len(instants) != len(x):
+        raise WaveformError(f"{len(instants)} instants for {len(x)} tone samples")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(instants))):
+        raise WaveformError("tone samples are not finite")
+    return instants, x
+
+
+def _plain(instants, x, frequency):
+    design = _tone_columns(instants, frequency)
+    coefficients, _, rank, _ = np.linalg.lstsq(design, x, rcond=None)
+    if rank < 3:
+        raise WaveformError(f"tone at {frequency:.6g} Hz is not resolved by these samples")
+    return coefficients, _rms(x - design @ coefficients)
+
+
+def _tone(coefficients, count, residual):
+    a, b, c = coefficients[:3]
+    return Tone(float(np.hypot(a, b)), float(np.arctan2(b, a)), float(c), count, residual)
 
 
 def fit_tone(instants, samples, frequency):
-    """Fit x = A*cos(2*pi*f*t) + B*sin(2*pi*f*t) + c at the given instants."""
-    if len(samples) < MIN_SAMPLES:
-        raise WaveformError(f"{len(samples)} tone samples, expected at least {MIN_SAMPLES}")
-    omega_t = 2 * np.pi * frequency * np.asarray(instants)
-    design = np.column_stack((np.cos(omega_t), np.sin(omega_t), np.ones(len(omega_t))))
-    (a, b, c), _, rank, _ = np.linalg.lstsq(design, samples, rcond=None)
-    if rank < 3:
-        raise WaveformError(f"tone at {frequency:.6g} Hz is not resolved by these samples")
-    return Tone(float(np.hypot(a, b)), float(np.arctan2(b, a)), float(c), len(samples))
+    """Fit x = A*cos(2*pi*f*t) + B*sin(2*pi*f*t) + c, for a source that does not ring."""
+    instants, x = _record(instants, samples)
+    coefficients, residual = _plain(instants, x, frequency)
+    spread = _rms(x - np.mean(x))
+    if residual > MAX_RESIDUAL * spread:
+        raise WaveformError(f"record is not a tone at {frequency / 1e6:.6g} MHz "
+                            f"(residual {100 * residual / spread:.3g}% of its RMS)")
+    return _tone(coefficients, len(x), residual)
 
 
-def settling_start(tone_on, frequency, q, constants=SETTLING_CONSTANTS):
-    """Tone start plus a number of decay time constants Q/(pi*f)."""
-    return tone_on + constants * q / (np.pi * frequency)
+# -----------------------------------------------------------------------------
+# Tone beside the filter's own ring
+# -----------------------------------------------------------------------------
+def _variance(tone, index, pole, direction, free):
+    """Tone amplitude variance per unit noise, with the ring's amplitudes (and pole) free."""
+    ring = ring_columns(index, pole)
+    columns = [tone, ring, index[:, None] * ring] if free else [tone, ring]
+    design = np.column_stack(columns)
+    scale = np.linalg.norm(design, axis=0)
+    covariance = np.linalg.pinv((design / scale).T @ (design / scale))
+    covariance = covariance[:2, :2] / np.outer(scale[:2], scale[:2])
+    return float(direction @ covariance @ direction)
 
 
-def measure_tone(time, values, p1, frequency, start):
-    """Tone in values sampled just before each p1 falling edge from start to the end."""
-    instants, _ = sample_instants(time, p1)
-    instants = instants[instants >= start]
-    return fit_tone(instants, sample(time, values, instants), frequency)
+def _annihilated_pole(x, omega):
+    """Ring pole from a predictor on the record with the tone and constant filtered out."""
+    notch = np.convolve([1.0, -1.0], [1.0, -2 * np.cos(omega), 1.0])
+    ring = np.convolve(x, notch, mode="valid")
+    design = np.column_stack((ring[1:-1], ring[:-2]))
+    (a1, a2), _, rank, _ = np.linalg.lstsq(design, ring[2:], rcond=None)
+    if rank < 2 or a1 * a1 + 4 * a2 >= 0:
+        return None
+    return np.array([0.5 * np.log(-a2), np.arccos(a1 / (2 * np.sqrt(-a2)))])
+
+
+def fit_tone_ring(instants, samples, frequency, pole=None):
+    """Fit the tone, a constant and one damped sinusoid, or fail.
+
+    The ring's pole is searched for unless pole = (radius, angle a sample) is given,
+    for example the output's pole when fitting a stimulus that the filter loads.
+    """
+    instants, x = _record(instants, samples)
+    coefficients, plain_residual = _plain(instants, x, frequency)
+    spread = _rms(x - np.mean(x))
+    if plain_residual <= EXPLAINED * spread:
+        return _tone(coefficients, len(x), plain_residual)
+    if pole is not None and not pole[0] > 0:
+        return fit_tone(instants, x, frequency)
+
+    period = float(np.median(np.diff(instants)))
+    index = np.rint((instants - instants[0]) / period)
+    tone = _tone_columns(instants, frequency)
+
+    free = pole is None
+    if free:
+        # Refine from the best grid pole and from the predictor's pole, keep the better
+        starts = [search_pole(tone, index, x),
+                  _annihilated_pole(x, 2 * np.pi * frequency * period)]
+        fits = [refine_pole(tone, index, x, start) for start in starts if start is not None]
+        pole, coefficients, residual = min(fits, key=lambda fit: float(fit[2] @ fit[2]))
+    else:
+        pole = np.array([np.log(pole[0]), pole[1]])
+        coefficients, residual = project(tone, index, x, pole)
+
+    fit = _tone(coefficients, len(x), _rms(residual))
+    if not fit.amplitude > 0:
+        raise WaveformError(f"no tone at {frequency / 1e6:.6g} MHz in the record")
+    log_radius, angle = pole
+    fit.radius = float(np.exp(log_radius))
+    fit.angle = float(angle)
+    fit.ring_amplitude = float(np.hypot(*coefficients[3:5]))
+    ring_mhz = angle / (2 * np.pi * period) / 1e6
+
+    if fit.residual > MAX_RESIDUAL * spread:
+        raise WaveformError(f"record is not a tone and a ring "
+                            f"(residual {100 * fit.residual / spread:.3g}% of its RMS)")
+    if fit.radius >= 1:
+        raise WaveformError(f"ring pole at {ring_mhz:.4g} MHz, r = {fit.radius:.6g}, "
+                            f"does not decay")
+
+    # Noise gain of the tone amplitude against a lone tone of as many samples
+    variance = _variance(tone, index, pole, coefficients[:2] / fit.amplitude, free)
+    fit.inflation = variance * len(x) / 2
+    if fit.inflation > MAX_INFLATION:
+        raise WaveformError(f"{len(x)} samples are too few to separate the tone from a ring "
+                            f"at {ring_mhz:.4g} MHz (noise gain {fit.inflation:.3g})")
+    parameters = RING_PARAMETERS if free else RING_PARAMETERS - 2
+    error = fit.residual * np.sqrt(variance * len(x) / (len(x) - parameters))
+    if error > MAX_TONE_ERROR * fit.amplitude:
+        raise WaveformError(f"tone amplitude uncertain by {100 * error / fit.amplitude:.3g}% "
+                            f"for a fit residual of {fit.residual * 1e3:.3g} mV")
+    return fit
+

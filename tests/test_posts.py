@@ -83,29 +83,36 @@ def test_ring_post_rejects_unknown_mode(tmp_path):
 # -----------------------------------------------------------------------------
 # tone_post.py
 # -----------------------------------------------------------------------------
-def write_tones(folder, frequency=10.7e6, start=4.6648e-6, periods=300):
-    """Signal gain 20 (26.02 dB), supply gain 0.5 (PSR 32.04 dB), v2 at 1.5 times vout."""
-    names = ["time", "v(vout)", "v(vin)", "v(vdd_pin)", "v(p1)"]
-    for name, signal_amplitude, supply_amplitude, gain in [
-            ("tone_sig.dat", 0.01, 0.0, 20.0), ("tone_vdd.dat", 0.0, 0.01, 0.5)]:
-        clock = Record(FS, periods)
+TONE_NAMES = ["time", "v(vout)", "v(vinp)", "v(vddpin)", "v(p1)", "v(v2)"]
+
+
+def write_tones(folder, frequency=10.7e6, start=0.5e-6, periods=100, skew=0.0):
+    """Signal gain 20 (26.02 dB), supply gain 0.5 (PSR 32.04 dB), v2 at 1.5 times vout.
+
+    Both runs share a start-up ring of 0.6 V at the filter's pole, over a hundred
+    times the supply response. Before start the output follows other poles.
+    """
+    theta = 2 * np.pi * 10.72e6 / FS
+    log_radius = -theta / np.sqrt(4 * 21.5 ** 2 - 1)
+    for name, sign in [("tone_plus.dat", 1.0), ("tone_minus.dat", -1.0)]:
+        clock = Record(FS, periods, seed=2 if sign > 0 else 5)
         clock.time = np.union1d(clock.time, clock.instants)
         p1 = clock.p1()
-        on = clock.time >= 0.5e-6
+        on = clock.time >= 0.2e-6
         wave = np.cos(2 * np.pi * frequency * clock.time + 0.4) * on
-        vin = 1.65 + signal_amplitude * wave
-        vdd = 3.3 + supply_amplitude * wave + 0.05 * p1 / 3.3
+        vin = 1.65 + 0.025 * wave
+        vdd = 3.3 + sign * 0.01 * wave + 0.05 * p1 / 3.3
 
-        # Settling shown as three times the final amplitude
-        settled = np.where(clock.instants >= start, 1.0, 3.0)
-        held = np.cos(2 * np.pi * frequency * clock.instants + 0.4 - 1.0) * settled
-        amplitude = gain * max(signal_amplitude, supply_amplitude)
-        vout = clock.held(1.65 + amplitude * held, np.full(periods, 1.65))
-        if name == "tone_sig.dat":
-            v2 = clock.held(1.65 - 1.5 * amplitude * held, np.full(periods, 1.65))
-            write_dat(folder / name, names + ["v(v2)"], [clock.time, vout, vin, vdd, p1, v2])
-        else:
-            write_dat(folder / name, names, [clock.time, vout, vin, vdd, p1])
+        n = np.arange(periods)
+        held = np.cos(2 * np.pi * frequency * clock.instants + 0.4 - 1.0)
+        startup = 0.6 * np.exp(log_radius * n) * np.cos(theta * n + 0.8)
+        startup[clock.instants < start] = 0.3 * np.cos(1.1 * n[clock.instants < start])
+        onset = sign * 2e-3 * np.exp(log_radius * n) * np.cos(theta * n + 2.0)
+        output = 0.5 * held + sign * 0.005 * np.cos(2 * np.pi * frequency * clock.instants)
+        vout = clock.held(1.65 + output + startup + onset, np.full(periods, 1.65))
+        v2 = clock.held(1.65 - 0.75 * held - 0.8 * startup, np.full(periods, 1.65))
+        delay = skew if sign < 0 else 0.0
+        write_dat(folder / name, TONE_NAMES, [clock.time + delay, vout, vin, vdd, p1, v2])
 
 
 def test_tone_post(tmp_path):
@@ -114,33 +121,38 @@ def test_tone_post(tmp_path):
     assert list(result) == ["gain_db", "psr_db", "vout_mv", "v2_ratio"]
     assert result["gain_db"] == pytest.approx(26.0206, abs=1e-3)
     assert result["psr_db"] == pytest.approx(32.0412, abs=1e-3)
-    assert result["vout_mv"] == pytest.approx(200.0, rel=1e-3)
-    assert result["v2_ratio"] == pytest.approx(1.5, rel=1e-3)
+    assert result["vout_mv"] == pytest.approx(500.0, rel=1e-4)
+    assert result["v2_ratio"] == pytest.approx(1.5, rel=1e-4)
 
 
 def test_tone_post_options(tmp_path):
-    # 10.5 MHz at 1.0 us: window from 1.0 + 7*20/(pi*10.5) = 5.2441 us
-    write_tones(tmp_path, frequency=10.5e6, start=5.2441e-6)
-    result = figures(run_post("tone_post.py", tmp_path, "--tone-on-us", "1.0",
-                              "--frequency-mhz", "10.5", "--q", "20"))
+    # A window from 0.3 us takes in the other poles before 0.8 us and fails
+    write_tones(tmp_path, frequency=10.5e6, start=0.8e-6, periods=120)
+    result = figures(run_post("tone_post.py", tmp_path, "--start-us", "0.8",
+                              "--frequency-mhz", "10.5"))
     assert result["gain_db"] == pytest.approx(26.0206, abs=1e-3)
+    assert result["psr_db"] == pytest.approx(32.0412, abs=1e-3)
+    assert_failed(run_post("tone_post.py", tmp_path, "--start-us", "0.3",
+                           "--frequency-mhz", "10.5"), "tone_post:")
 
 
-def test_tone_post_fewer_constants(tmp_path):
-    # 0.3 us and 5 constants: window from 0.3 + 5*20/(pi*10.7) = 3.2748 us. The
-    # record ends at 4.2 us, before a window of 7 constants would open.
-    write_tones(tmp_path, start=3.2748e-6, periods=180)
-    result = figures(run_post("tone_post.py", tmp_path, "--tone-on-us", "0.3",
-                              "--constants", "5"))
-    assert result["gain_db"] == pytest.approx(26.0206, abs=1e-3)
-
-
-def test_tone_post_rejects_garbled_supply_record(tmp_path):
+def test_tone_post_rejects_garbled_record(tmp_path):
     write_tones(tmp_path)
-    lines = (tmp_path / "tone_vdd.dat").read_text().splitlines()
+    lines = (tmp_path / "tone_minus.dat").read_text().splitlines()
     lines[-1] = lines[-1].rsplit(None, 1)[0]
-    (tmp_path / "tone_vdd.dat").write_text("\n".join(lines) + "\n")
-    assert_failed(run_post("tone_post.py", tmp_path), "4 values, expected 5")
+    (tmp_path / "tone_minus.dat").write_text("\n".join(lines) + "\n")
+    assert_failed(run_post("tone_post.py", tmp_path), "5 values, expected 6")
+
+
+def test_tone_post_rejects_missing_run(tmp_path):
+    write_tones(tmp_path)
+    (tmp_path / "tone_minus.dat").unlink()
+    assert_failed(run_post("tone_post.py", tmp_path), "cannot read")
+
+
+def test_tone_post_rejects_runs_on_other_clocks(tmp_path):
+    write_tones(tmp_path, skew=0.1 / FS)
+    assert_failed(run_post("tone_post.py", tmp_path), "do not share their clock")
 
 
 def test_tone_post_needs_run_folder():

@@ -1,12 +1,17 @@
 # =============================================================================
 # test_ringfit.py  Ring fit and supply power on synthetic records
 # =============================================================================
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from conftest import damped
-from purif.ringfit import fit_ring, measure_ring, step_time, supply_power
+from purif.ringfit import SETTLE_PERIODS, fit_ring, measure_ring, step_time, supply_power
 from purif.waveform import WaveformError, sample
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 CASES = [
     pytest.param(42.8e6, 10.7e6, 20, id="fm"),
@@ -17,12 +22,14 @@ CASES = [
 STEP_PERIOD = 40
 PERIODS     = 200
 OFFSET      = 1.2
+DRIFT       = 0.5e-3 / (PERIODS - STEP_PERIOD)  # ramp a clock period
+NOISE       = 0.2e-3
 
 
 # -----------------------------------------------------------------------------
 # Synthetic ring record
 # -----------------------------------------------------------------------------
-def ring_record(record, fs, f0, q, drift=0.0, settling=0.0, periods=PERIODS):
+def ring_record(record, fs, f0, q, drift=0.0, settling=0.0, periods=PERIODS, noise=0.0):
     """Step at STEP_PERIOD + 0.3, ring on v1 in phase 1, an unrelated ring in phase 2."""
     clock = record(fs, periods)
     n = np.arange(periods)
@@ -35,6 +42,7 @@ def ring_record(record, fs, f0, q, drift=0.0, settling=0.0, periods=PERIODS):
     ring = damped(periods - STEP_PERIOD, f0, q, fs, amplitude=0.05)
     baseline = drift * after / (periods - STEP_PERIOD) + settling * np.exp(-after / 60)
     phase1[STEP_PERIOD + 2:] = OFFSET + ring[2:] + baseline[STEP_PERIOD + 2:]
+    phase1 += noise * np.random.default_rng(7).standard_normal(periods)
 
     phase2 = 1.0 + damped(periods, 0.1 * fs, 5, fs, amplitude=0.08, phase=1.0)
 
@@ -120,6 +128,48 @@ def test_measure_ring_with_drifting_baseline(record, fs, f0, q):
     fit = measure_ring(clock.time, vout, vin, clock.p1())
     assert fit.f0 == pytest.approx(f0, rel=1e-3)
     assert fit.q == pytest.approx(q, rel=0.02)
+
+
+# -----------------------------------------------------------------------------
+# Record length of the ring benches
+# -----------------------------------------------------------------------------
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+            "meg": 1e6, "g": 1e9}
+
+
+def spice_number(token):
+    number, suffix = re.fullmatch(r"([-+0-9.e]+?)(meg|[fpnumkg])?", token.lower()).groups()
+    return float(number) * SUFFIXES.get(suffix, 1.0)
+
+
+def bench_count(name):
+    """Clock periods from the ring fit window start to the end of the bench's record."""
+    deck = (BENCHES / f"{name}.sp").read_text()
+    params = {key: spice_number(value)
+              for key, value in re.findall(r"^\.param\s+(\w+)\s*=\s*([-+0-9.e]+\w*)\s*$",
+                                           deck, flags=re.M)}
+    stop = spice_number(re.search(r"^tran\s+\S+\s+(\S+)", deck, flags=re.M).group(1))
+    assert stop == params["tstop"], f"{name}: tran stops at {stop}, tstop is {params['tstop']}"
+    return int((params["tstop"] - params["tstep"]) * params["fclk"]) - SETTLE_PERIODS
+
+
+@pytest.mark.parametrize("bench, fs, centre", [
+    pytest.param("fm_ring", 42.8e6, 10.7e6, id="fm"),
+    pytest.param("am_ring", 1.82e6, 455e3, id="am"),
+])
+@pytest.mark.parametrize("detune", [-0.015, 0.0, 0.015])
+@pytest.mark.parametrize("q", [16, 20, 24])
+def test_measure_ring_at_bench_length(record, bench, fs, centre, detune, q):
+    # The drift, settling and start-up ring of the tests above, with sample noise
+    count = bench_count(bench)
+    periods = STEP_PERIOD + SETTLE_PERIODS + count
+    f0 = centre * (1 + detune)
+    clock, vout, vin = ring_record(record, fs, f0, q, drift=DRIFT * (periods - STEP_PERIOD),
+                                   settling=0.5e-3, periods=periods, noise=NOISE)
+    fit = measure_ring(clock.time, vout, vin, clock.p1())
+    assert fit.count == count
+    assert fit.f0 == pytest.approx(f0, rel=5e-4)
+    assert fit.q == pytest.approx(q, rel=0.01)
 
 
 def test_record_tells_the_edges_apart(record):

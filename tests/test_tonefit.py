@@ -1,21 +1,60 @@
 # =============================================================================
-# test_tonefit.py  Tone fit on synthetic clocked records
+# test_tonefit.py  Tone fits on synthetic clocked records
 # =============================================================================
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from purif.tonefit import fit_tone, measure_tone, settling_start
+from conftest import damped
+from purif.tonefit import fit_tone, fit_tone_ring
 from purif.waveform import WaveformError
 
-FS = 42.8e6
+FS     = 42.8e6
+FTONE  = 10.7e6
+START  = 0.5e-6
+DECK   = Path(__file__).resolve().parent.parent / "benches" / "fm_tone.sp"
+
+# Levels of fm_tone at tt: the half sum carries a 0.52 V tone beside 0.76 V of
+# start-up ring, the half difference a 4.4 mV supply response beside 3.4 mV of
+# ripple onset ring. The noise is several times the fit residuals there.
+SIGNAL = dict(tone=0.52, ring=0.76, noise=0.2e-3)
+SUPPLY = dict(tone=4.4e-3, ring=3.4e-3, noise=20e-6)
 
 
-def tone(time, amplitude, phase, frequency):
+def tone(time, amplitude, phase, frequency=FTONE):
     return amplitude * np.cos(2 * np.pi * frequency * time - phase)
 
 
+def bench_count():
+    """Clock periods from the fit window start to the end of the fm_tone record."""
+    params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", DECK.read_text(), flags=re.M))
+    scale = {"u": 1e-6, "n": 1e-9, "meg": 1e6}
+
+    def value(name):
+        number, suffix = re.fullmatch(r"([0-9.]+)(meg|u|n)", params[name]).groups()
+        return float(number) * scale[suffix]
+
+    return int((value("tstop") - value("tfit")) * value("fclk"))
+
+
+def samples(count, tone_amplitude, ring_amplitude, ring_frequency, q, noise=0.0, seed=3,
+            phase=0.7, ring_phase=2.0, offset=1.65):
+    """Instants one clock period apart from START and the tone, ring and noise there."""
+    instants = START + (np.arange(count) + 0.3) / FS
+    values = (offset + tone(instants, tone_amplitude, phase)
+              + damped(count, ring_frequency, q, FS, ring_amplitude, ring_phase)
+              + noise * np.random.default_rng(seed).standard_normal(count))
+    return instants, values
+
+
+def db_error(fit, amplitude):
+    return abs(20 * np.log10(fit.amplitude / amplitude))
+
+
 # -----------------------------------------------------------------------------
-# Fit on samples
+# Plain tone
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("frequency", [10.7e6, 10.3e6, 455e3])
 def test_fit_tone_amplitude_phase_offset(frequency):
@@ -28,9 +67,9 @@ def test_fit_tone_amplitude_phase_offset(frequency):
 
 
 def test_fit_tone_rejects_too_few_samples():
-    instants = np.arange(7) / FS
-    with pytest.raises(WaveformError, match="7 tone samples"):
-        fit_tone(instants, tone(instants, 0.2, 0.0, 10.7e6), 10.7e6)
+    instants = np.arange(15) / FS
+    with pytest.raises(WaveformError, match="15 tone samples"):
+        fit_tone(instants, tone(instants, 0.2, 0.0), FTONE)
 
 
 def test_fit_tone_rejects_tone_at_half_the_clock():
@@ -39,34 +78,145 @@ def test_fit_tone_rejects_tone_at_half_the_clock():
         fit_tone(instants, tone(instants, 0.2, 0.3, FS / 2), FS / 2)
 
 
-def test_settling_start_is_seven_time_constants():
-    # 7 * 20 / (pi * 10.7 MHz) = 4.1648 us
-    assert settling_start(0.5e-6, 10.7e6, 20) == pytest.approx(4.6648e-6, abs=1e-10)
+def test_fit_tone_rejects_a_ring():
+    instants, values = samples(80, 0.5, 0.3, 10.6e6, 20)
+    with pytest.raises(WaveformError, match="not a tone at 10.7 MHz"):
+        fit_tone(instants, values, FTONE)
 
 
 # -----------------------------------------------------------------------------
-# Whole record
+# Tone beside a ring
 # -----------------------------------------------------------------------------
-@pytest.mark.parametrize("frequency", [10.7e6, 10.3e6])
-def test_measure_tone_skips_settling(record, frequency):
-    # Three times the amplitude before start and a constant in phase 2, so a
-    # late window start or the wrong edge reads the wrong amplitude
-    clock = record(FS, 300)
-    start = 4.6648e-6
-    settled = clock.instants >= start
-    amplitude = np.where(settled, 0.2, 0.6)
-    phase1 = 1.65 + amplitude * np.cos(2 * np.pi * frequency * clock.instants - 1.1)
-    vout = clock.held(phase1, np.full(300, 1.65))
+def test_fit_tone_ring_exact():
+    instants, values = samples(60, 0.2, 0.7, 10.54e6, 24)
+    fit = fit_tone_ring(instants, values, FTONE)
+    assert fit.amplitude == pytest.approx(0.2, rel=1e-7)
+    assert fit.phase == pytest.approx(0.7, abs=1e-7)
+    assert fit.offset == pytest.approx(1.65, rel=1e-7)
+    assert fit.ring_amplitude == pytest.approx(0.7, rel=1e-6)
+    assert fit.angle * FS / (2 * np.pi) == pytest.approx(10.54e6, rel=1e-7)
+    assert np.log(fit.radius) == pytest.approx(-fit.angle / np.sqrt(4 * 24 ** 2 - 1), rel=1e-6)
+    assert fit.count == 60
 
-    fit = measure_tone(clock.time, vout, clock.p1(), frequency, start)
+
+def test_fit_tone_ring_pure_tone():
+    instants, values = samples(40, 0.2, 0.0, 10.6e6, 20)
+    fit = fit_tone_ring(instants, values, FTONE)
     assert fit.amplitude == pytest.approx(0.2, rel=1e-9)
-    assert fit.phase == pytest.approx(1.1, abs=1e-9)
-    assert fit.offset == pytest.approx(1.65, rel=1e-9)
-    assert fit.count == np.count_nonzero(settled)
+    assert fit.ring_amplitude == 0
 
 
-def test_measure_tone_rejects_window_past_the_end(record):
-    clock = record(FS, 100)
-    vout = clock.held(np.full(100, 1.6), np.full(100, 1.7))
-    with pytest.raises(WaveformError, match="tone samples"):
-        measure_tone(clock.time, vout, clock.p1(), 10.7e6, 98 / FS)
+RINGS = [
+    pytest.param(10.6e6, 20, id="10.6MHz-q20"),
+    pytest.param(10.8e6, 20, id="10.8MHz-q20"),
+    pytest.param(10.7e6, 24, id="10.7MHz-q24"),
+] + [pytest.param(frequency, q, id=f"{frequency / 1e6:.5g}MHz-q{q}")
+     for frequency in (10.54e6, 10.86e6) for q in (16, 20, 24)]
+
+
+def level_samples(level, count, ring_frequency, q, seed=3):
+    return samples(count, level["tone"], level["ring"], ring_frequency, q, level["noise"], seed)
+
+
+@pytest.mark.parametrize("ring_frequency, q", RINGS)
+def test_fit_tone_ring_at_bench_length(ring_frequency, q):
+    # An undecayed ring near the tone, as the bench's window holds it from its
+    # start. The supply response is fitted at the pole of the signal's fit.
+    count = bench_count()
+    signal = fit_tone_ring(*level_samples(SIGNAL, count, ring_frequency, q), FTONE)
+    assert db_error(signal, SIGNAL["tone"]) < 0.1
+    assert signal.angle * FS / (2 * np.pi) == pytest.approx(ring_frequency, rel=2e-4)
+
+    supply = fit_tone_ring(*level_samples(SUPPLY, count, ring_frequency, q, seed=4), FTONE,
+                           (signal.radius, signal.angle))
+    assert db_error(supply, SUPPLY["tone"]) < 0.1
+
+
+@pytest.mark.parametrize("ring_frequency, q", [(10.6e6, 20), (10.7e6, 24), (10.86e6, 16)])
+@pytest.mark.parametrize("level", [pytest.param(SIGNAL, id="signal"),
+                                   pytest.param(SUPPLY, id="supply")])
+def test_fit_tone_ring_reads_right_or_fails(level, ring_frequency, q):
+    # Shorter records and a free pole at the supply level must fail rather
+    # than read a wrong amplitude
+    outcomes = []
+    for count in range(16, bench_count() + 1, 4):
+        try:
+            fit = fit_tone_ring(*level_samples(level, count, ring_frequency, q), FTONE)
+        except WaveformError:
+            outcomes.append("failed")
+            continue
+        assert db_error(fit, level["tone"]) < 0.1, f"{count} samples"
+        outcomes.append("read")
+    assert outcomes[0] == "failed"
+    if level is SIGNAL:
+        assert outcomes[-1] == "read"
+
+
+def test_fit_tone_ring_slow_corner_ring():
+    # The start-up ring that the plain fit read as 0.4 dB of supply rejection,
+    # Q 65 at 10.23 MHz and 185 mV, beside a 4.4 mV supply response
+    instants, values = samples(bench_count(), 4.4e-3, 0.185, 10.23e6, 65, SUPPLY["noise"])
+    try:
+        fit = fit_tone_ring(instants, values, FTONE)
+    except WaveformError:
+        return
+    assert db_error(fit, 4.4e-3) < 0.1
+
+
+def test_fit_tone_ring_phase_sign():
+    instants, values = samples(60, 0.2, 0.4, 10.6e6, 20, phase=-1.2)
+    assert fit_tone_ring(instants, values, FTONE).phase == pytest.approx(-1.2, abs=1e-6)
+
+
+def test_fit_tone_ring_at_given_pole():
+    # A stimulus that carries 1% of the filter's ring, fitted at the output's pole
+    instants, values = samples(60, 0.025, 2.5e-4, 10.725e6, 21.5, noise=5e-6)
+    output = fit_tone_ring(*samples(60, 0.5, 0.7, 10.725e6, 21.5), FTONE)
+    fit = fit_tone_ring(instants, values, FTONE, (output.radius, output.angle))
+    assert db_error(fit, 0.025) < 0.01
+    with pytest.raises(WaveformError, match="not a tone at"):
+        fit_tone(*samples(60, 0.025, 2.5e-3, 10.725e6, 21.5), FTONE)
+
+
+# -----------------------------------------------------------------------------
+# Records the fit cannot explain
+# -----------------------------------------------------------------------------
+def test_fit_tone_ring_rejects_unexplained_component():
+    instants, values = samples(bench_count(), 0.5, 0.5, 10.6e6, 20, noise=0.2e-3)
+    values = values + 0.03 * np.cos(2 * np.pi * 7.1e6 * instants)
+    with pytest.raises(WaveformError, match="not a tone and a ring"):
+        fit_tone_ring(instants, values, FTONE)
+
+
+def test_fit_tone_ring_rejects_growing_ring():
+    instants = START + np.arange(60) / FS
+    growing = 0.3 * 1.01 ** np.arange(60) * np.cos(1.5 * np.arange(60))
+    with pytest.raises(WaveformError, match="does not decay"):
+        fit_tone_ring(instants, 1.65 + tone(instants, 0.2, 0.5) + growing, FTONE)
+
+
+def test_fit_tone_ring_rejects_short_record():
+    instants, values = samples(32, 0.5, 0.5, 10.7e6, 24, noise=0.2e-3)
+    with pytest.raises(WaveformError, match="too few to separate"):
+        fit_tone_ring(instants, values, FTONE)
+
+
+def test_fit_tone_ring_rejects_noisy_tone():
+    # Small against the ring's RMS, the noise is still 4% of the tone
+    instants, values = samples(bench_count(), 5e-3, 0.2, 10.6e6, 20, noise=0.2e-3)
+    with pytest.raises(WaveformError, match="uncertain"):
+        fit_tone_ring(instants, values, FTONE)
+
+
+def test_fit_tone_ring_rejects_garbled_record():
+    instants, values = samples(60, 0.5, 0.5, 10.6e6, 20)
+    values[17] = np.nan
+    with pytest.raises(WaveformError, match="not finite"):
+        fit_tone_ring(instants, values, FTONE)
+
+    noise = 1.65 + 0.1 * np.random.default_rng(5).standard_normal(60)
+    with pytest.raises(WaveformError):
+        fit_tone_ring(instants, noise, FTONE)
+
+    with pytest.raises(WaveformError, match="15 tone samples"):
+        fit_tone_ring(instants[:15], values[:15], FTONE)

@@ -6,8 +6,10 @@
 
 The filter top is copied with its vddsw filter fed from a new pin, so that the
 10.7 MHz ripple can be put on the analog supply, on the switch supply or on
-both. Each case's output tone is recorded against the shared case, failed runs
-too, in runs/psr_paths_CORNER.csv.
+both. A quiet run without any stimulus is subtracted from every case, which
+removes the start-up ring that dwarfs the supply response. Each case's output
+tone is recorded against the shared case, failed runs too, in
+runs/psr_paths_CORNER.csv.
 """
 import argparse
 import csv
@@ -23,19 +25,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from purif.tonefit import measure_tone, settling_start  # noqa: E402
-from purif.waveform import WaveformError, read_columns  # noqa: E402
+from purif.tonefit import fit_tone_ring  # noqa: E402
+from purif.waveform import WaveformError, read_columns, sample, sample_instants  # noqa: E402
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 OSDI   = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-FTONE    = 10.7e6
-TONE_ON  = 0.3e-6
-RIPPLE   = 10e-3
-SIGNAL   = 25e-3
-Q        = 20.0
-CONSTANTS = 5
-TIMEOUT  = 3600
+FTONE     = 10.7e6
+TONE_ON   = 0.2e-6
+FIT_START = 0.5e-6
+STOP      = "2.3u"
+RIPPLE    = 10e-3
+SIGNAL    = 25e-3
+TIMEOUT   = 3600
+WORKERS   = 2
 
 # -----------------------------------------------------------------------------
 # Corners of the sign-off configuration
@@ -49,6 +52,7 @@ CORNERS = {
 
 # case: (signal on vin, ripple on the IP's vdd pin, ripple on the switch supply)
 CASES = {
+    "quiet":    (0.0, 0.0, 0.0),
     "signal":   (SIGNAL, 0.0, 0.0),
     "shared":   (0.0, RIPPLE, RIPPLE),
     "analog":   (0.0, RIPPLE, 0.0),
@@ -133,7 +137,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vinp) v(vripa) v(vrips) v(vbat) v(xdut.p1)
-tran 0.1n 3.9u 0 0.5n
+tran 0.1n {STOP} 0 0.5n
 let ripple_a = v(vripa) - v(vbat)
 let ripple_s = v(vrips) - v(vbat)
 wrdata tone.dat v(vout) v(vinp) ripple_a ripple_s v(xdut.p1)
@@ -146,6 +150,7 @@ wrdata tone.dat v(vout) v(vinp) ripple_a ripple_s v(xdut.p1)
 # Runs
 # -----------------------------------------------------------------------------
 def run(corner, case, folder):
+    """Simulate one case; return its record or None and the reason."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "purif_split.spice").write_text(split_top())
     (folder / "run.sp").write_text(deck(corner, case))
@@ -159,20 +164,26 @@ def run(corner, case, folder):
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         return None, f"ngspice failed (exit {result.returncode}), see {folder / 'run.log'}"
-
     try:
-        data = read_columns(folder / "tone.dat", 6)
+        return read_columns(folder / "tone.dat", 6), "ok"
     except WaveformError as error:
         return None, str(error)
+
+
+def tones(data, quiet, case):
+    """Output and stimulus tones of one case, with the quiet run's output taken off."""
     time, p1 = data[:, 0], data[:, 5]
-    start = settling_start(TONE_ON, FTONE, Q, CONSTANTS)
+    instants, _ = sample_instants(time, p1)
+    instants = instants[instants >= FIT_START]
+    output = sample(time, data[:, 1], instants) - sample(quiet[:, 0], quiet[:, 1], instants)
     source = {"signal": 2, "shared": 3, "analog": 3, "switches": 4}[case]
     try:
-        output = measure_tone(time, data[:, 1], p1, FTONE, start)
-        stimulus = measure_tone(time, data[:, source], p1, FTONE, start)
+        fit = fit_tone_ring(instants, output, FTONE)
+        stimulus = fit_tone_ring(instants, sample(time, data[:, source], instants), FTONE,
+                                 (fit.radius, fit.angle))
     except WaveformError as error:
         return None, str(error)
-    return (output.amplitude, stimulus.amplitude, output.phase), "ok"
+    return (fit.amplitude, stimulus.amplitude, fit.phase), "ok"
 
 
 def main():
@@ -182,9 +193,19 @@ def main():
     corner = arguments.corner
 
     base = ROOT / "build/psr_paths" / corner
-    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {case: pool.submit(run, corner, case, base / case) for case in CASES}
-        results = {case: future.result() for case, future in futures.items()}
+        records = {case: future.result() for case, future in futures.items()}
+
+    quiet, quiet_status = records.pop("quiet")
+    results = {}
+    for case, (data, status) in records.items():
+        if data is None:
+            results[case] = (None, status)
+        elif quiet is None:
+            results[case] = (None, f"quiet run: {quiet_status}")
+        else:
+            results[case] = tones(data, quiet, case)
 
     rows = []
     signal = results["signal"][0]
