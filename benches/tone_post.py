@@ -48,14 +48,16 @@ def measure(arguments):
     minus = read_columns(record("tone_minus.dat"), 6)
     instants, half = split(plus, minus, arguments.start_us * 1e-6)
 
-    # Signal in the half sum, supply response in the half difference. Every
-    # record but the output's own is fitted at the output's pole, because a
-    # small ring beside a large tone leaves its pole poorly determined.
+    # Signal in the half sum, supply response in the half difference. The
+    # stimuli and v2 are fitted at the output's pole, because a small ring
+    # beside a large tone leaves its pole poorly determined. The output's
+    # supply response gets its own pole: its onset also carries the vdda and
+    # vddsw filters, and at the output's pole it left 8% of its RMS unfitted.
     output = fit_tone_ring(instants, half(VOUT, +1), frequency)
     pole = (output.radius, output.angle)
     vin = fit_tone_ring(instants, half(VIN, +1), frequency, pole)
     v2 = fit_tone_ring(instants, half(V2, +1), frequency, pole)
-    output_vdd = fit_tone_ring(instants, half(VOUT, -1), frequency, pole)
+    output_vdd = fit_tone_ring(instants, half(VOUT, -1), frequency)
     vdd = fit_tone_ring(instants, half(VDD_PIN, -1), frequency, pole)
 
     gain_db = 20 * np.log10(output.amplitude / vin.amplitude)

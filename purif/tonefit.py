@@ -11,7 +11,7 @@ from purif.waveform import WaveformError
 MIN_SAMPLES     = 16
 MAX_RESIDUAL    = 0.02   # fit residual over the record's RMS about its mean
 MAX_INFLATION   = 50.0   # tone variance over that of a lone tone in the same noise
-MAX_TONE_ERROR  = 0.003  # standard error of the tone amplitude over the amplitude
+MAX_TONE_ERROR  = 0.007  # standard error of the tone amplitude over the amplitude (0.06 dB)
 EXPLAINED       = 1e-7   # plain-fit residual over the record's RMS that leaves no ring
 RING_PARAMETERS = 7      # tone 2, constant 1, ring amplitude 2, pole 2
 

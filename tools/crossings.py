@@ -222,10 +222,8 @@ def simulate(case, bench, bench_rows, schematic):
     if result is None or re.search(r"time[- ]?out|timed out", output, re.I):
         run.status = "time-out"
     parsed, status = read_run(folder, bench_rows)
-    if parsed is None:
-        run.status = "time-out" if run.status == "time-out" else status
-        return judge(run, bench_rows)
-    run.figures, run.garbled = parsed
+    if parsed is not None:
+        run.figures, run.garbled = parsed
     if run.status == "ok":
         run.status = status
     return judge(run, bench_rows)
@@ -234,7 +232,7 @@ def simulate(case, bench, bench_rows, schematic):
 # -----------------------------------------------------------------------------
 # Record
 # -----------------------------------------------------------------------------
-def number(values):
+def formatted(values):
     return ";".join(f"{value:.6g}" for value in values)
 
 
@@ -253,7 +251,7 @@ def write_record(path, runs, config_corners, all_rows, title):
                 "temp": corner["temp"], "res": corner.get("res", "typ"),
                 "cap": corner.get("cap", "typ"), "bench": run.bench, "status": run.status,
                 "missed": " ".join(row for row, verdict in run.verdict.items() if verdict == "no")}
-        line |= {figure: number(values) for figure, values in run.figures.items()}
+        line |= {figure: formatted(values) for figure, values in run.figures.items()}
         line |= {figure: value for figure, value in run.garbled.items()}
         line |= {f"meets:{row}": verdict for row, verdict in run.verdict.items()}
         lines.append(line)

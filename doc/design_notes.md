@@ -45,3 +45,56 @@ The ring post script found the input step as the largest jump of the filter's in
 ## 6. AM phase margin against FM phase margin
 
 Each Miller loop has a fixed rppd zero resistor, while 1/gm of the stages rises about eight times when the range cuts the bias to one eighth. A resistor that places the zero well in FM is too small in AM, and a larger one moves the FM crossing onto the feedforward shelf, where the FM phase margin collapses. The present sizes hold 55.7 degrees in AM at ff_cold, the lowest corner (opamp_ac, schematic), with little margin. The fallback is a zero resistor that tracks 1/gm, a triode sg13_hv device biased from the op-amp's own bias.
+
+## 7. Settling measured in the running filter
+
+The settle bench runs the whole filter in FM with a 100 mV input step and reads each integrator at the end of its integrating phase and at the end of the following hold phase. Once the input capacitors are released, the virtual ground settles during the hold phase by what was still to come, and the output follows it one for one. The residue at the end of the integrating phase is that change divided by the feedback factor (0.26 for A1 with Cq, 0.36 for A2), and its slope against the settled step is the end-of-phase error. The x1 release error is x1 less the vcm pin just before p1e falls, fitted against v1 and v2.
+
+The first cut read a1 -0.19%, a2 +0.38% and an x1 release of 0.18 and 0.02 mV/V at tt (settle bench on the first cut's netlists, schematic).
+
+The first reading sampled each phase 0.02 periods before the mid-level crossing of its clock, as the ring fit does. The p1e and p2e edges take about 0.5 ns, so that instant already saw the opening switches' charge, and the release error at ss_hot moved from -0.62 to -1.39 mV/V when the phase end was taken at 90% of the clock swing instead. The settle bench now reads every phase end there.
+
+A scratch closed-loop step bench of A1 alone (ideal vcm, a fixed 400 ohm switch, 1 pF load) predicted end-of-phase errors below 0.3% for sizings that read -0.6% to -1.6% in the filter. It misses the vcm network and the doublet's dependence on the real loads, and it was not used to choose the sizes after that.
+
+## 8. Three attempts at the slow corners
+
+Each attempt was run with fm_ring and the settle bench at the corners named (schematic, signoff sim, runs of 2026-12-25 on the working tree before commit 57550ae). Errors are the settle bench's a1 and a2 figures in percent.
+
+| Attempt | Corner  | f0 (MHz) | Q     | Power (mW) | a1     | a2     | x1 (mV/V, v1 / v2) |
+|---------|---------|----------|-------|------------|--------|--------|--------------------|
+| 1       | tt      | 10.626   | 25.73 | 19.21      | -0.59  | -0.84  | 0.02 / 0.05        |
+| 1       | ss_cold | 10.591   | 24.87 | 16.17      | -0.80  | -0.23  | -0.42 / -0.50      |
+| 1       | ss_hot  | 10.483   | 26.84 | 16.47      | -1.57  | -0.37  | -1.39 / -0.85      |
+| 1       | ff_cold | 10.642   | 26.12 | 22.22      | -0.63  | -0.42  | -0.17 / -0.01      |
+| 2       | tt      | not run  |       |            | +0.84  | -0.87  | 1.08 / 0.40        |
+| 2       | ss_hot  | not run  |       |            | +4.86  | +2.21  | 0.01 / -0.74       |
+| 3       | tt      | 10.681   | 23.66 | 19.24      | -0.00  | -0.85  | 0.52 / 0.13        |
+| 3       | ss_cold | 10.720   | 21.07 | 16.19      | +0.30  | +0.12  | -0.02 / -0.47      |
+| 3       | ss_hot  | 10.758   | 19.19 | 16.52      | +0.64  | +0.76  | -1.09 / -1.30      |
+| 3       | ff_cold | 10.606   | 27.91 | 22.23      | -0.86  | -0.71  | -0.22 / -0.01      |
+
+Attempt 1 cut Cm1 from 0.73 to 0.6 pF, replaced the fixed rppd zero resistors with triode devices that follow 1/gm (section 9), cut Cm2 to 0.29 pF, doubled the x1 reset switches to six and stiffened vcmf to 2.5 kohm into 20 pF. f0 at ss_hot rose from 10.244 to 10.483 MHz and Q fell from 62 to 27, but Q rose at every other corner, to 25.7 at tt. The settle bench found the cause: the first cut's A2 ended +0.38% long at tt and attempt 1's -0.84% short, the sign that design note 3 gives for a Cm2 below the feedforward doublet's balance. Probes of A1's virtual ground at tt also showed vcmf moving by 0.44 mV between the phase ends, about 0.3% of a 0.58 V step.
+
+Attempt 2 widened the input pair from 45 to 90 um for 25% more gm1, set Cm2 to 0.38 pF and tied the op-amp + inputs to the vcm pin through 140 ohm and 5 pF. It was stopped after the settle bench at tt and ss_hot. A1 ended 4.9% long at ss_hot because its own integrating current flows out of the vcm pin for the whole phase, so the op-amp's reference followed its own settling. A second vcmf variant, two 50 ns sections in series, was started too slowly for the benches' 0.45 us start-up (x1 sat 42 mV off vcm at release) and was also stopped there.
+
+Attempt 3 kept attempt 2's op-amp and took vcmf through one 50 ns section of 1.25 kohm into 40 pF. It met f0 and Q at ss_hot for the first time, and Q at tt fell to 23.7. At ff_cold both op-amps ended short (-0.86% and -0.71%) and Q rose to 27.9, while at ss_hot both ended long. The doublet's balance therefore moves with the corner, and one Cm2 does not hold it from ss_hot to ff_cold. The attempts stop here. fm_q at ff_cold and the settle rows stay pending with their figures, and the Cm2 balance across corners is the open design question.
+
+## 9. Zero resistors that follow 1/gm
+
+With Cm1 at 0.6 pF, fixed rppd zero resistors held at most 49 to 53 degrees of AM phase margin at ff (opamp_ac, schematic), and raising them to what AM needs (about three times) broke the FM margin. Each zero resistor is now a triode device whose gate comes from a diode of the same type biased from the op-amp's own current, so its resistance scales with 1/gm in both modes and across corners. Loop 1 uses a PMOS in its own n-well tied to v1, gated from a PMOS diode in its own well hung below the v1 replica. The replica's sink keeps 0.42 V at ss_cold in FM (opamp_ac zero1_sink_fm_v, extracted core). Loop 2 uses an NMOS on v2 gated one VGS above a replica of v2 at the stage-2 load density. The triode devices read about 0.63 and 1.1 kohm in FM and 2.1 and 5.4 kohm in AM at tt (scratch operating points, schematic).
+
+## 10. Faster input pair against the drawn core's phase margin
+
+The 90 um input pair of attempts 2 and 3 held 57.7 degrees of FM phase margin at ff_cold on the schematic but 52.0 on the extracted core (signoff run of signoff/opamp.toml), below the specification's 55. The pair is 60 um now, which reads 60.1 degrees extracted at ff_cold. The filter figures of attempt 3 are therefore not those of the committed design. The committed design's figures come from the sign-off runs named in the README.
+
+## 11. AM open loop as numerical noise
+
+On the extracted core the AM open loop at ss_cold read a 141 degree phase margin at 33 MHz. The gain and phase above 10 MHz jumped by several dB and hundreds of degrees from point to point. The extraction hangs floating wire nodes on 1e15 ohm to ground, and at one eighth of the bias the AC matrix lost its precision. With `.option rshunt=1e12` in both op-amp benches the same corner reads 83.2 degrees at 108 MHz and the FM figures do not move.
+
+## 12. out_p headroom at A2's swing limit
+
+With vout at vcm + 0.6 V at ss_hot, out_p kept 0.097 V beyond its saturation voltage (opamp_ac outp_margin_v, extracted core), against the 0.1 V that the output's gain needs at the swing peaks. The vdda filter's drop was the cost. It is now 68 ohm into 670 pF instead of 75 ohm into 600 pF, which keeps the 3.5 MHz pole and raises the margin to 0.141 V.
+
+## 13. Early-phase lead with seven switches on p1e
+
+Six x1 reset switches put seven unit switches on p1e against four on the other phases. The p1e edge slowed and the lead of phase 1 fell to 0.179 ns at ff_cold, below the plan's 0.2 ns (clock_phases, schematic). Drivers 1.75 times wider made it worse (0.120 ns), because their gates load the early pre-driver. The phase-1 lead delay rppd is 4.8 um long instead of 3 um, and the lead reads 0.210 ns at ff_cold and at most 0.381 ns at ss_hot.
