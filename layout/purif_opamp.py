@@ -201,22 +201,23 @@ def via1(x, y, m1=0.31, m2=PAD, m1_height=None):
     square("metal2", x, y, m2)
 
 
+def via_up(level, x, y):
+    """Via from Metal(level) to Metal(level + 1), both on square pads."""
+    square(f"metal{level}", x, y, PAD)
+    square(f"via{level}", x, y, VIA)
+    square(f"metal{level + 1}", x, y, PAD)
+
+
 def via2(x, y):
-    square("metal2", x, y, PAD)
-    square("via2", x, y, VIA)
-    square("metal3", x, y, PAD)
+    via_up(2, x, y)
 
 
 def via3(x, y):
-    square("metal3", x, y, PAD)
-    square("via3", x, y, VIA)
-    square("metal4", x, y, PAD)
+    via_up(3, x, y)
 
 
 def via4(x, y):
-    square("metal4", x, y, PAD)
-    square("via4", x, y, VIA)
-    square("metal5", x, y, PAD)
+    via_up(4, x, y)
 
 
 # -----------------------------------------------------------------------------

@@ -261,3 +261,36 @@ def test_missing_cell(tmp_path, measure):
 def test_nplus_without_tie(tmp_path):
     with pytest.raises(KitRuleError, match="no substrate tie"):
         measure_tie_reach(draw(tmp_path, nplus(0, 0, 5, 2)), TOP)
+
+
+# -----------------------------------------------------------------------------
+# Link to the extracted netlist
+# -----------------------------------------------------------------------------
+def load_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "kit_rules.py"
+    spec = importlib.util.spec_from_file_location("kit_rules_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_netlist_defines_the_cell(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* extracted\n.subckt purif_opamp inp inn out\n.ends\n")
+    load_bench().check_netlist(netlist, "purif_opamp")
+
+
+@pytest.mark.parametrize("content", ["* nothing\n", ".subckt other a b\n.ends\n",
+                                     ".subckt purif_opamp_x a\n.ends\n"])
+def test_netlist_without_the_cell_fails(tmp_path, content):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(content)
+    with pytest.raises(KitRuleError, match="no subcircuit purif_opamp"):
+        load_bench().check_netlist(netlist, "purif_opamp")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(KitRuleError, match="cannot read"):
+        load_bench().check_netlist(tmp_path / "none.spice", "purif_opamp")

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from purif.settling import measure_release, measure_settling
+from purif.settling import measure_release, measure_settling, phase_ends
 from purif.waveform import WaveformError
 
 FS      = 42.8e6
@@ -167,3 +167,20 @@ def test_release_rejects_still_levels():
     time, plate, reference, v1, v2, p1e = release_record(1e-3, 1e-3)
     with pytest.raises(WaveformError, match="v2 spans"):
         measure_release(time, plate, reference, v1, np.full(len(time), 1.65), p1e, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Phase ends
+# -----------------------------------------------------------------------------
+def test_phase_end_is_the_start_of_the_fall():
+    # A 0.5 ns fall from 3.3 V starts its last tenth 0.05 ns in
+    time = np.array([0, 10e-9, 10.5e-9, 20e-9, 30e-9, 30.5e-9, 40e-9, 50e-9, 50.5e-9, 60e-9])
+    clock = np.array([3.3, 3.3, 0, 0, 3.3, 0, 3.3, 3.3, 0, 0])
+    ends = phase_ends(time, clock)
+    assert ends[0] == pytest.approx(10.05e-9, abs=1e-13)
+    assert ends[-1] == pytest.approx(50.05e-9, abs=1e-13)
+
+
+def test_phase_ends_reject_a_still_clock():
+    with pytest.raises(WaveformError, match="does not switch"):
+        phase_ends(np.linspace(0, 1e-6, 50), np.full(50, 3.3))

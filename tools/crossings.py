@@ -236,6 +236,19 @@ def formatted(values):
     return ";".join(f"{value:.6g}" for value in values)
 
 
+def commit():
+    """Commit of the tree that is run, marked when its circuits or benches differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, text=True,
+                              capture_output=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout",
+                                  "signoff"], cwd=ROOT, text=True, capture_output=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "commit unknown"
+    return f"commit {head}" + (" with uncommitted circuit or bench changes" if changed else "")
+
+
 def write_record(path, runs, config_corners, all_rows, title):
     figures = list(dict.fromkeys(name for run in runs for name in [*run.figures, *run.garbled]))
     judged = list(dict.fromkeys(row.name for row in all_rows
@@ -288,6 +301,7 @@ def main():
         sys.exit(f"crossings.py: {error}")
 
     # Run all
+    revision = commit()
     started = time.time()
     jobs = [(case, bench) for bench in benches for case in cases]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -300,7 +314,7 @@ def main():
     # Record
     runs.sort(key=lambda run: (cases.index(run.case), benches[::-1].index(run.bench)))
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(started))
-    title = (f"{view(tables, arguments.schematic)}, started {stamp}, "
+    title = (f"{view(tables, arguments.schematic)}, {revision}, started {stamp}, "
              f"wall time {wall / 60:.1f} min")
     write_record(RECORD, runs, config_corners, all_rows, title)
     print(RECORD.read_text(), end="")

@@ -21,7 +21,7 @@ from purif.waveform import read_columns  # noqa: E402
 TIME, VOUT, STEP, P1 = range(4)
 
 
-def plot_ring(record, title, out):
+def plot_ring(record, title, view, out):
     data = read_columns(record, 6)
     time, vout = data[:, TIME], data[:, VOUT]
     step = step_time(time, data[:, STEP])
@@ -42,7 +42,7 @@ def plot_ring(record, title, out):
     axes.set_xlabel("time (us)")
     axes.set_ylabel("vout (V)")
     f0 = f"{fit.f0 / 1e6:.4g} MHz" if fit.f0 >= 1e6 else f"{fit.f0 / 1e3:.4g} kHz"
-    axes.set_title(f"{title}: f0 {f0}, Q {fit.q:.3g} (schematic)", fontsize=9)
+    axes.set_title(f"{title}: f0 {f0}, Q {fit.q:.3g} ({view})", fontsize=9)
     axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(out)
@@ -54,9 +54,10 @@ def main():
     parser = argparse.ArgumentParser(description="README ring plots from ring.dat records")
     parser.add_argument("fm_record")
     parser.add_argument("am_record")
+    parser.add_argument("--view", default="extracted op-amp", help="view named in the titles")
     arguments = parser.parse_args()
-    plot_ring(arguments.fm_record, "FM ring at tt", ROOT / "doc" / "fm_ring_tt.png")
-    plot_ring(arguments.am_record, "AM ring at tt", ROOT / "doc" / "am_ring_tt.png")
+    plot_ring(arguments.fm_record, "FM ring at tt", arguments.view, ROOT / "doc" / "fm_ring_tt.png")
+    plot_ring(arguments.am_record, "AM ring at tt", arguments.view, ROOT / "doc" / "am_ring_tt.png")
     return 0
 
 

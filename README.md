@@ -34,60 +34,79 @@ The signal path runs through two op-amp integrators in a loop. The op-amps and b
 
 ## 2. Results
 
-The tables below give the state of every row. All figures are from the schematic view with junction areas and estimated wire loads, since nothing is drawn or extracted yet. They come from one whole `signoff run signoff/purif.toml` of the committed design, the CI run of 2026-12-25 (four corners and ten mismatch samples at tt).
+The figures below come from one whole `signoff run signoff/purif.toml` of commit 3d4d139 on a clean clone (run A of 2026-12-25, four corners and ten fixed-seed mismatch samples at tt). Every filter bench in that run simulates the op-amp core extracted from its layout, with the other blocks as schematics. The schematic column is from `signoff sim --schematic` runs of the same circuits at tt. The value table of run A is `runs/values_3d4d139.csv`.
 
-| Row (specification)   | Limit               | tt        | Worst corner        | State          |
-|-----------------------|---------------------|-----------|---------------------|----------------|
-| main_tt, FM f0        | 10.5395–10.8605 MHz | 10.725    | (tt only)           | met            |
-| fm_f0, FM f0          | 10.5395–10.8605 MHz | 10.725    | 10.244 at ss_hot    | pending        |
-| fm_f0_mismatch        | 10.5395–10.8605 MHz | 10.715 to 10.733 over 10 samples | (tt only) | met |
-| fm_q, FM Q            | 16–24               | 21.5      | 62.4 at ss_hot, 27.2 at ss_cold | pending |
-| am_f0, AM f0          | 450.45–459.55 kHz   | 454.15    | 454.02 at ff_cold   | met            |
-| fm_psr                | at least 20 dB      | 33.5      | 0.4 at ss_hot       | pending        |
-| fm_power              | at most 20 mW       | 19.86     | (tt only)           | met            |
-| opamp_ugf, into 2 pF  | at least 150 MHz    | 326       | 244 at ss_hot       | met, schematic only |
-| opamp_pm_fm           | at least 55 deg     | 76.6      | 69.6 at ff_cold     | met, schematic only |
-| opamp_pm_am           | at least 55 deg     | 58.4      | 55.7 at ff_cold     | met, schematic only |
-| model_f0              | at most 0.5%        | none      | none                | pending, no model yet |
-| fm_dr (stretch)       | at least 60 dB      | none      | none                | no model yet   |
-| am_power (stretch)    | at most 1.5 mW      | 2.86      | (tt only)           | missed         |
+The rows of the specification stand as follows.
 
-The project adds rows of its own for the clock generator and for the rated signal level.
+| Row (specification)    | Limit               | Schematic, tt | Extracted, tt | Extracted, worst corner        | State   |
+|------------------------|---------------------|---------------|---------------|--------------------------------|---------|
+| main_tt, FM f0         | 10.5395–10.8605 MHz | 10.704        | 10.703        | (tt only)                      | met     |
+| fm_f0, FM f0           | 10.5395–10.8605 MHz | 10.704        | 10.703        | 10.644 at ff_cold              | met     |
+| fm_f0_mismatch         | 10.5395–10.8605 MHz | not run       | 10.698 to 10.741 over 10 samples | (tt only)   | met     |
+| fm_q, FM Q             | 16–24               | 22.64         | 22.77         | 25.78 at ff_cold               | pending |
+| am_f0, AM f0           | 450.45–459.55 kHz   | 454.13        | 454.08        | 453.94 at ff_cold              | met     |
+| fm_psr                 | at least 20 dB      | no figure     | no figure     | 32.1 at ss_hot, no figure at tt and ff_cold                          | pending |
+| fm_power               | at most 20 mW       | 19.38         | 19.38         | (tt only)                      | met     |
+| opamp_ugf, into 2 pF   | at least 150 MHz    | 301.7         | 366.5       | 274.7 at ss_hot                         | met     |
+| opamp_pm_fm            | at least 55 deg     | 68.4          | 68.1       | 59.8 at ff_cold                         | met     |
+| opamp_pm_am            | at least 55 deg     | 78.7          | 81.1       | 75.5 at ff_cold                         | met     |
+| model_f0               | at most 0.5%        | none          | none          | none                           | pending, no model yet |
+| fm_dr (stretch)        | at least 60 dB      | none          | none          | none                           | no model yet |
+| am_power (stretch)     | at most 1.5 mW      | 2.72          | 2.72          | (tt only)                      | missed  |
 
-| Row (own)             | Limit               | tt        | Worst corner        | State          |
-|-----------------------|---------------------|-----------|---------------------|----------------|
-| clock_nonoverlap_min  | at least 0.3 ns     | 0.540     | 0.402 at ff_cold    | met            |
-| clock_nonoverlap_max  | at most 0.8 ns      | 0.540     | 0.722 at ss_hot     | met            |
-| clock_lead_min        | at least 0.2 ns     | 0.281     | 0.223 at ff_cold    | met            |
-| clock_lead_max        | at most 0.4 ns      | 0.290     | 0.371 at ss_hot     | met            |
-| fm_gain, centre gain  | 24–28 dB            | 26.26     | 23.5 at ss_hot      | pending        |
-| a2_swing, v2 over vout | at most 1.2        | 1.025     | 1.042 at ss_hot     | met            |
+The op-amp core alone, in `signoff run signoff/opamp.toml` of run A, is DRC clean and LVS matched, and on its extraction reads a unity-gain frequency of 277 to 478 MHz, an FM phase margin of 60.1 to 73.2 degrees and an AM phase margin of 75.7 to 83.2 degrees over the four corners, so that configuration ends SIGNOFF PASS. The core measures 62.9 by 97.1 um.
 
-The slow corners miss because the op-amps do not settle in a 10 ns phase at 85 C and 3.0 V, which lowers f0 and raises Q (design notes, section 3). The gain and supply rejection at ss_hot are not analysed yet. The op-amp rows bind on the extracted op-amp, which is not drawn yet, so they are met on the schematic only. The peak gate-source voltage of the clock generator (fm_ring vgs_peak_v) is 3.22 V at tt and 3.51 V at ff_cold (3.6 V supply), about 6% over the kit's 3.3 V gate rating. The fm_power figure lies only 0.14 mW inside its limit.
+The project adds rows of its own. Their state in run A is listed below.
 
-The plots show the step rings at tt (`make plots`). The dots are the samples at the end of phase 1 that the ring fit reads, and the red line is the fitted pole.
+| Row (own)              | Limit               | Schematic, tt | Extracted, tt | Extracted, worst corner        | State   |
+|------------------------|---------------------|---------------|---------------|--------------------------------|---------|
+| clock_nonoverlap_min   | at least 0.3 ns     | (schematic block) | 0.540     | 0.400 at ff_cold               | met     |
+| clock_nonoverlap_max   | at most 0.8 ns      | (schematic block) | 0.578     | 0.775 at ss_hot                | met     |
+| clock_lead_min         | at least 0.2 ns     | (schematic block) | 0.257     | 0.210 at ff_cold               | met     |
+| clock_lead_max         | at most 0.4 ns      | (schematic block) | 0.299     | 0.381 at ss_hot                | met     |
+| fm_gain, centre gain   | 24–28 dB            | no figure     | no figure     | 26.07 at ss_cold, none at ff_cold | pending |
+| a2_swing, v2 over vout | at most 1.2         | no figure     | no figure     | 1.028 at ss_hot, none at ff_cold  | pending |
+| zero1_sink_fm          | at least 0.2 V      | 0.911         | 0.911         | 0.462 at ss_cold               | met     |
+| zero1_sink_am          | at least 0.2 V      | 1.755         | 1.755         | 1.265 at ss_cold               | met     |
+| zero2_source_fm        | at least 0.2 V      | 1.112         | 1.112         | 0.644 at ss_hot                | met     |
+| zero2_source_am        | at least 0.2 V      | 1.785         | 1.785         | 1.301 at ss_cold               | met     |
+| outp_headroom          | at least 0.1 V      | 0.329         | 0.329         | 0.141 at ss_hot                | met     |
+| fm_q_mismatch          | 16–24               | not run       | 21.74 to 22.94 over 10 samples | (tt only)     | met     |
+| fm_power_mismatch      | at most 20 mW       | not run       | 18.65 to 20.11 over 10 samples | (tt only)     | pending |
+| a1_settling            | within 0.3%         | +0.14         | +0.07         | -0.55 at ff_cold               | pending |
+| a2_settling            | within 0.3%         | -0.76         | -0.51         | +0.70 at ss_hot                | pending |
+| x1_release_v1          | within 1 mV/V       | 0.57          | 0.36          | -1.74 at ss_hot                | pending |
+| x1_release_v2          | within 1 mV/V       | 0.11          | 0.10          | -1.10 at ss_hot                | pending |
+
+The plots show the step rings at tt from run A. The dots are the samples at the end of phase 1 that the ring fit reads, and the red line is the fitted pole. The layout of the op-amp core is shown below them.
 
 ![FM ring at tt](doc/fm_ring_tt.png)
 
 ![AM ring at tt](doc/am_ring_tt.png)
 
-Rows that are not met yet, parts that are not built yet and the planted faults not yet written stand in `signoff/pending`, each with its reason.
+![Op-amp core](doc/opamp_layout.png)
+
+FM Q misses at ff_cold, where both op-amps end their phase short, while at ss_hot they end long. The feedforward doublet's balance moves with the corner, and three recorded attempts (design notes, section 8) did not hold it with one Cm2. The tone fit refuses the fm_tone records at tt and ff_cold, so the gain and supply-rejection rows have no figure there (section 14 of the design notes gives the figures read from a later window). Supply power at tt is 19.38 mW against a design target of 19 mW, and one of the ten mismatch samples reads 20.11 mW. Everything not met or not built stands in `signoff/pending` with its reason.
+
+The shortest bench of each block was also run at the crossings of the specification's ranges (`make crossings`, `runs/crossings.csv`, made on the working tree of commit 3d4d139 with its circuits unchanged). The op-amp and clock rows hold in every case, and the settle rows miss in the same way as at the corners.
 
 ## 3. Getting started
 
-The main job is the FM ring at the typical corner. It installs the Python packages, builds the generated capacitor netlist and prints f0 and Q:
+The project needs the installed `signoff` command, ngspice 45, KLayout (its program and its Python module), Magic and Netgen, and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs the Python packages and the Debian packages it uses.
+
+The main job is the FM ring at the typical corner. It installs the Python packages, builds the generated capacitor netlist and the op-amp layout, extracts the layout and prints f0 and Q. It takes about 10 to 15 minutes on one core, because the extracted op-amp's fingers are separate devices:
 
     make ring
 
-The test command runs the pytest suite and then `signoff run` on each configuration in `signoff/`:
+The test command runs the pytest suite (about 15 seconds) and then `signoff run` on each configuration in `signoff/`. Run A took 79 minutes (4,734 s), while the crossings runs took two of the cores on 8 cores:
 
     make test
 
-Other targets run one bench at one corner (`make bench BENCH=opamp_ac CORNER=ss_cold`) and the records that are too long for CI (`make psr-paths CORNER=tt`, results in `runs/`).
+`make help` lists the other targets: one bench at one corner (`make bench BENCH=settle CORNER=ss_hot`), the layout and its picture, and the records that are too long for CI (`make crossings`, `make psr-paths CORNER=tt`, results in `runs/`).
 
 ## 4. Sign-off
 
-The project needs the installed `signoff` command, which is not part of this repository (see `signoff help`). It judges the benches against the locked limits in `signoff/purif.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `.ci/run` prints before the tests.
+The project needs the installed `signoff` command, which is not part of this repository (see `signoff help`). It judges the benches against the locked limits in `signoff/purif.limits.toml` and `signoff/opamp.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `.ci/run` prints before the tests.
 
 ## 5. Files
 
@@ -96,8 +115,9 @@ The files are laid out as follows.
 | Path               | Contents                                                          |
 |--------------------|-------------------------------------------------------------------|
 | `cells/`           | one hand-written SPICE subcircuit a block; `purif_caps.spice` is generated by `purif_caps.py` |
+| `layout/`          | klayout.db script of the op-amp core and its picture script        |
 | `benches/`         | ngspice decks and their post scripts                              |
-| `purif/`           | ring fit, tone fit, clock-phase and waveform code used by the post scripts |
+| `purif/`           | ring fit, tone fit, settling, clock-phase, kit-rule and waveform code used by the benches |
 | `signoff/`         | sign-off configuration, locked limits and the pending list        |
 | `tests/`           | pytest suite, its input cases and the planted faults              |
 | `tools/`           | longer records outside CI                                         |

@@ -98,3 +98,7 @@ With vout at vcm + 0.6 V at ss_hot, out_p kept 0.097 V beyond its saturation vol
 ## 13. Early-phase lead with seven switches on p1e
 
 Six x1 reset switches put seven unit switches on p1e against four on the other phases. The p1e edge slowed and the lead of phase 1 fell to 0.179 ns at ff_cold, below the plan's 0.2 ns (clock_phases, schematic). Drivers 1.75 times wider made it worse (0.120 ns), because their gates load the early pre-driver. The phase-1 lead delay rppd is 4.8 um long instead of 3 um, and the lead reads 0.210 ns at ff_cold and at most 0.381 ns at ss_hot.
+
+## 14. Tone fits refused at tt and ff_cold
+
+In the whole sign-off run of commit 3d4d139 (run A, extracted op-amp) the tone fit refused two of the four fm_tone corners. At tt the supply record left 2.11% of its RMS unexplained from the 0.5 us window start, against the fit's 2% limit. The output's amplitude also reads 523.5, 519.4 and 515.2 mV from starts at 0.5, 0.6 and 0.7 us, so something at tt still settles past 0.5 us, which the fit of one tone, one ring and a constant does not describe. From 0.55 us on the same records read 26.44 dB of gain and 30.8 dB of supply rejection (tone_post.py run by hand on run A's records). At ff_cold Q is 25.8 and the ring sits at 10.73 MHz, and 73 samples are too few to separate it from the tone (noise gain 58 against the limit of 50) from any start. The window start was left at 0.5 us and the record length at 2.2 us, and the rows stay pending with these figures. A longer record would cost CI time where fm_tone is already the longest bench (about 45 minutes for the two records at ss_cold).
