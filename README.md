@@ -94,7 +94,7 @@ The shortest bench of each block was also run at the crossings of the specificat
 
 The project needs the installed `signoff` command, ngspice 45, KLayout (its program and its Python module), Magic and Netgen, and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs the Python packages and the Debian packages it uses.
 
-The main job is the FM ring at the typical corner. It installs the Python packages, builds the generated capacitor netlist and the op-amp layout, extracts the layout and prints f0 and Q. It takes about 10 to 15 minutes on one core, because the extracted op-amp's fingers are separate devices:
+The main job is the FM ring at the typical corner. It installs the Python packages, builds the generated capacitor netlist and the op-amp layout, extracts the layout and prints f0 and Q. fm_ring at tt took 17 minutes on one core inside run A, which kept all 8 cores busy. The extracted op-amp's fingers are separate devices, which makes the whole-filter benches about three times slower than on the schematic:
 
     make ring
 
