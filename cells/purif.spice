@@ -48,8 +48,7 @@ XCV1   vcm   vss   cap_cmim w=58u l=58u
 XCV2   vcm   vss   cap_cmim w=58u l=58u
 * op-amp + inputs through 1.25 kohm and 40 pF (50 ns). Each phase kicks the
 * pin one way and the next phase back, so vcmf carries a small ripple
-* between the phase ends that the 40 pF keeps below 0.3 mV, and the input
-* pairs' own kick with it. With 12.5 kohm and 4 pF the kick left a 43 ns
+* between the phase ends, and the 40 pF holds the input pairs' own kick. With 12.5 kohm and 4 pF the kick left a 43 ns
 * tail of +0.75% after every A1 step. Taking the pin directly was worse,
 * because A1's integrating current flows out of the pin for the whole
 * phase, and a second section was too slow to start.

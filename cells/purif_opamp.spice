@@ -42,8 +42,8 @@ xzr2       vx2    vx2    vss    vss    sg13_hv_nmos  w=1.6u l=0.45u ng=1  as=0.5
 * -----------------------------------------------------------------------------
 * v1 sits on the inp side, so v1 falls when inp rises. The pair carries
 * 150 uA a side, and its width buys gm1, which sets the integrators'
-* settling. 60 um gives 15% more than 45 um. At 90 um the drawn core lost
-* its FM phase margin at ff_cold (52 degrees). The load runs near 0.35 V of overdrive to leave VDS for tail 2.
+* settling. At 90 um the drawn core kept only 52 degrees of FM phase margin
+* at ff_cold. The load runs near 0.35 V of overdrive to leave VDS for tail 2.
 xin_p      v1     inp    tail1  vss    sg13_hv_nmos  w=60u  l=0.45u ng=12 as=12.9p  ad=11.4p  ps=75.16u pd=64.56u
 xin_n      d1     inn    tail1  vss    sg13_hv_nmos  w=60u  l=0.45u ng=12 as=12.9p  ad=11.4p  ps=75.16u pd=64.56u
 xload1_d   d1     d1     vdda   vdda   sg13_hv_pmos  w=18u  l=0.5u  ng=3  as=6.12p ad=3.42p ps=38.04u pd=19.14u
@@ -73,10 +73,11 @@ xout_p     out    v1     vdda   vdda   sg13_hv_pmos  w=240u l=0.5u  ng=40 as=49.
 * -----------------------------------------------------------------------------
 * Cm1 0.6 pF, down from 0.73 pF, so that A1 settles in a 10 ns phase at
 * ss_hot. The zero resistors are triode devices that follow 1/gm: about
-* 0.8 and 1.8 kohm in FM, three to five times that in AM, where fixed rppd
-* left 50 degrees of phase margin. The rppd stubs set a floor.
-* Cm2 0.38 pF holds the FM phase margin at ff_cold against the faster
-* input pair.
+* 0.8 and 1.3 kohm in FM at tt, three to four times that in AM, where fixed
+* rppd left 50 degrees of phase margin. The rppd stubs set a floor.
+* Cm2 0.38 pF balances the feedforward doublet at tt. Smaller values leave a
+* slow tail below the final value, larger ones above it, and the balance
+* moves with the corner.
 * The bottom plates face out, the low-impedance node.
 xrz1       v1     vzg1   rz1    v1     sg13_hv_pmos  w=64u  l=0.5u  ng=8  as=14.6p ad=12.2p ps=83.64u pd=67.04u
 xrm1       rz1    cm1    vss           rppd          w=2u   l=1u

@@ -177,8 +177,9 @@ The findings and what covers each are listed below.
    * - F5
      - high
      - 19.86 mW at tt and up to 20.56 mW over the ten mismatch samples.
-     - The replica now sits below the zero-resistor gate, which trims the
-       output-stage current.
+     - Not closed. The replica now sits below the zero-resistor gate,
+       which trims the output-stage current, but tt reads 19.38 mW and one
+       of the ten samples 20.11 mW. Listed in the pending list.
      - fm_power, own row fm_power_mismatch on the ten samples
    * - F6
      - medium
@@ -210,7 +211,9 @@ The findings and what covers each are listed below.
      - medium
      - Q 21.5 at tt and 23.2 at ff_cold against 20.41 from the ratios.
      - The settle bench showed a slow tail of the feedforward doublet.
-       Cm2 at 0.38 pF balances it.
+       Cm2 at 0.38 pF balances it at tt (Q 22.8), but the balance moves
+       with the corner and Q reads 25.8 at ff_cold. Listed in the pending
+       list after three attempts.
      - fm_q at every corner, settle rows
 
 4. Review of the revision
