@@ -45,16 +45,16 @@ The rows of the specification stand as follows.
 | fm_f0_mismatch         | 10.5395–10.8605 MHz | not run       | 10.698 to 10.741 over 10 samples | (tt only)   | met     |
 | fm_q, FM Q             | 16–24               | 22.64         | 22.77         | 25.78 at ff_cold               | pending |
 | am_f0, AM f0           | 450.45–459.55 kHz   | 454.13        | 454.08        | 453.94 at ff_cold              | met     |
-| fm_psr                 | at least 20 dB      | no figure     | no figure     | 32.1 at ss_hot, no figure at tt and ff_cold                          | pending |
+| fm_psr                 | at least 20 dB      | no figure     | no figure     | 32.07 at ss_hot, none at tt and ff_cold | pending |
 | fm_power               | at most 20 mW       | 19.38         | 19.38         | (tt only)                      | met     |
-| opamp_ugf, into 2 pF   | at least 150 MHz    | 301.7         | 366.5       | 274.7 at ss_hot                         | met     |
-| opamp_pm_fm            | at least 55 deg     | 68.4          | 68.1       | 59.8 at ff_cold                         | met     |
-| opamp_pm_am            | at least 55 deg     | 78.7          | 81.1       | 75.5 at ff_cold                         | met     |
+| opamp_ugf, into 2 pF   | at least 150 MHz    | 301.7         | 366.5         | 274.7 at ss_hot                | met     |
+| opamp_pm_fm            | at least 55 deg     | 68.4          | 68.1          | 59.8 at ff_cold                | met     |
+| opamp_pm_am            | at least 55 deg     | 78.7          | 81.1          | 75.5 at ff_cold                | met     |
 | model_f0               | at most 0.5%        | none          | none          | none                           | pending, no model yet |
 | fm_dr (stretch)        | at least 60 dB      | none          | none          | none                           | no model yet |
 | am_power (stretch)     | at most 1.5 mW      | 2.72          | 2.72          | (tt only)                      | missed  |
 
-The op-amp core alone, in `signoff run signoff/opamp.toml` of run A, is DRC clean and LVS matched, and on its extraction reads a unity-gain frequency of 277 to 478 MHz, an FM phase margin of 60.1 to 73.2 degrees and an AM phase margin of 75.7 to 83.2 degrees over the four corners, so that configuration ends SIGNOFF PASS. The core measures 62.9 by 97.1 um.
+The op-amp core alone, in `signoff run signoff/opamp.toml` of run A, is DRC clean and LVS matched, and on its extraction reads a unity-gain frequency of 278.8 to 480.9 MHz, an FM phase margin of 60.0 to 73.3 degrees and an AM phase margin of 75.7 to 83.1 degrees over the four corners. Its own LU.b measurement reads at most 5.78 um from a substrate tie, and no wide-metal space is short (smallest margin 0.06 um). That configuration ends SIGNOFF PASS, and its value table is `runs/values_opamp_3d4d139.csv`. The core measures 62.9 by 97.1 um (6,106 um2).
 
 The project adds rows of its own. Their state in run A is listed below.
 
