@@ -7,7 +7,7 @@ CONFIG  := signoff/purif.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: help setup cells ring test pytest signoff bench psr-paths plots clean
+.PHONY: help setup cells ring test pytest signoff bench psr-paths plots model-records clean
 
 help:
 	@echo "make ring          FM ring of the whole filter at CORNER (default tt)"
@@ -18,6 +18,8 @@ help:
 	@echo "make crossings     shortest bench of each block at the range crossings, into runs/"
 	@echo "make psr-paths     supply-rejection share of vdda and vddsw at CORNER, into runs/"
 	@echo "make plots         ring plots of the README from fm_ring and am_ring at tt"
+	@echo "make model-records model bench at every corner, then responses, intermodulation,"
+	@echo "                   mismatch spread and the cascade budget into runs/"
 	@echo "make clean         remove build/"
 
 # -----------------------------------------------------------------------------
@@ -91,6 +93,16 @@ plots: setup cells layout
 	$(SIGNOFF) sim $(CONFIG) am_ring --corner tt --samples 0
 	$(PYTHON) tools/plots.py build/signoff/purif.sim.fm_ring/spec/fm_ring/tt/ring.dat \
 	    build/signoff/purif.sim.am_ring/spec/am_ring/tt/ring.dat
+
+# The model bench at the four corners, four runs at a time, then the records
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+
+model-records: setup cells layout
+	@for corner in $(MODEL_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 \
+	        --out build/model_$$corner > build/model_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) tools/model_records.py $(addprefix build/model_,$(MODEL_CORNERS))
 
 clean:
 	rm -rf build

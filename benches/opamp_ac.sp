@@ -7,54 +7,8 @@
 * 1e12 ohm from every node keeps the AC matrix well conditioned.
 .option rshunt=1e12
 
-* -----------------------------------------------------------------------------
-* Supplies and references
-* -----------------------------------------------------------------------------
-* vdda through the filter's two rppd bars and 670 pF, with the second op-amp
-* drawing its share, so that the level follows the corner as in the filter
-vsup   sup    0      dc {vdd} ac 0
-xra1   sup    vdda   0      rppd      w=10u  l=5.1u
-xra2   sup    vdda   0      rppd      w=10u  l=5.1u
-xca1   vdda   0      cap_cmim w=211u l=211u
-xca2   vdda   0      cap_cmim w=211u l=211u
-xca3   vdda   0      cap_cmim w=211u l=211u
-xca4   vdda   0      cap_cmim w=211u l=211u
-xca5   vdda   0      cap_cmim w=211u l=211u
-xca6   vdda   0      cap_cmim w=211u l=211u
-xca7   vdda   0      cap_cmim w=211u l=211u
-xca8   vdda   0      cap_cmim w=211u l=211u
-xca9   vdda   0      cap_cmim w=211u l=211u
-xca10  vdda   0      cap_cmim w=211u l=211u
-vsense vdda   vddop  0
-vcm    cmsrc  0      {vdd/2}
-rcm    cmsrc  inp    100
-
-* Reference current with its source impedance
-iref   0      iref   20u
-riref  iref   0      1meg
-ciref  iref   0      0.5p
-
-* Range level, high selects FM
-vrange rsrc   0      {vdd}
-rrange rsrc   range  1k
-
-* -----------------------------------------------------------------------------
-* Device under test
-* -----------------------------------------------------------------------------
-* The second bias output feeds the filter's other op-amp, a follower at vcm
-xbias  iref   range  ib1   ib2    vdda   0  purif_bias
-xopamp inp    inn    out   ib1    vddop  0  purif_opamp
-cload  out    0      2p
-xother inp    out2   out2  ib2    vdda   0  purif_opamp
-cload2 out2   0      2p
-
-* Open-loop drive. The inductor closes the loop at DC and the capacitor injects
-* the test signal, both with corners far below the 1 Hz start of the sweep.
-* vshift sets the output's DC level with the inputs at vcm.
-vshift out    outs   dc 0
-lloop  outs   inn    1meg
-cinj   inn    drive  1
-vdrive drive  0      dc 0 ac 1
+.include benches/opamp_supply.spice
+.include benches/opamp_open_loop.spice
 
 * out_p copy for its saturation voltage, which the extraction's renumbered
 * devices do not give. It sees out_p's three node voltages from its own
@@ -108,6 +62,9 @@ ac dec 40 1 10g
 let gain = -v(out) / v(inn)
 let gmag = db(gain)
 let gph = 180 / pi * cph(gain)
+set wr_singlescale
+set wr_vecnames
+wrdata open_loop_fm.dat gmag gph
 let g0 = gmag[0]
 if (g0 > 0) & (g0 < 200)
   echo "gain_db = $&g0"

@@ -102,3 +102,15 @@ Six x1 reset switches put seven unit switches on p1e against four on the other p
 ## 14. Tone fits refused at tt and ff_cold
 
 In the whole sign-off run of commit 3d4d139 (run A, extracted op-amp) the tone fit refused two of the four fm_tone corners. At tt the supply record left 2.11% of its RMS unexplained from the 0.5 us window start, against the fit's 2% limit. The output's amplitude also reads 523.5, 519.4 and 515.2 mV from starts at 0.5, 0.6 and 0.7 us, so something at tt still settles past 0.5 us, which the fit of one tone, one ring and a constant does not describe. From 0.55 us on the same records read 26.44 dB of gain and 30.8 dB of supply rejection (tone_post.py run by hand on run A's records). At ff_cold Q is 25.8 and the ring sits at 10.73 MHz, and 73 samples are too few to separate it from the tone (noise gain 58 against the limit of 50) from any start. The window start was left at 0.5 us and the record length at 2.2 us, and the rows stay pending with these figures. A longer record would cost CI time where fm_tone is already the longest bench (about 45 minutes for the two records at ss_cold).
+
+## 15. Model settling against the transistor ring
+
+The model takes each integrator's settling as one exponential at the op-amp's unity-gain frequency times the integrator's feedback factor. Three ways of adding the settling tail were tried and compared with the FM ring of run A (commit 3d4d139, extracted op-amp) at the four corners, from block simulations of the same circuits.
+
+| Attempt | Settling in the model                                               | tt     | ss_cold | ss_hot | ff_cold |
+|---------|---------------------------------------------------------------------|--------|---------|--------|---------|
+| 1       | residue of an op-amp step in each integrator's capacitors, as a tail | -1.01% | -0.73%  | +0.26% | +0.38%  |
+| 2       | the same step through the filter's own switches, held on            | -0.85% | -0.21%  | +1.62% | -0.08%  |
+| 3       | the single pole alone                                               | -0.09% | -0.02%  | +0.14% | +0.51%  |
+
+The table gives the model's f0 error against the ring. The step residues are of the order of 1% and of either sign, because the op-amp's response rings through its final value near the end of the 10.7 ns window, so a single step amplitude and start does not stand for the steps of the running loop. Attempt 3 is kept. It misses the 0.5% of model_f0 only at ff_cold, where the ring reads 10.644 MHz and Q 25.8 (section 8) and the single-pole model 10.699 MHz and Q 20.4. The model does not describe what makes the transistor filter's f0 fall 0.5% at ff_cold and ss_hot. The step residues stay printed by the model bench (residue1_pct and residue2_pct) for the datasheet.
