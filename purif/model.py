@@ -109,12 +109,28 @@ class Timing:
 
 
 @dataclass(frozen=True)
+class Vcm:
+    """The vcm pin's source resistance and on-chip decoupling."""
+    resistance:  float  # ohm
+    capacitance: float  # F
+
+
+@dataclass(frozen=True)
 class Section:
     caps:   Capacitors
     opamp:  OpAmp
     timing: Timing
     tails:  tuple = (0.0, 0.0)  # settling residue beyond the single pole, A1 and A2
     temp_c: float = 27.0
+    vcm:    Vcm = None
+
+
+def kick(section, charge):
+    """vcm's error at the end of a phase after the switches drew charge from it."""
+    if section.vcm is None:
+        return 0.0
+    tau = section.vcm.resistance * section.vcm.capacitance
+    return charge / section.vcm.capacitance * math.exp(-section.timing.settle / tau)
 
 
 # -----------------------------------------------------------------------------
@@ -186,12 +202,15 @@ def period(section, q1, q2, vin, noise1=0.0, noise2=0.0, linear=True):
     error2 = (charge2 + caps.c2 * v2 + caps.cb * v1) / caps.total2
     q2 = caps.c2 * (error2 - v2) + caps.g2 * error2
 
-    # x1 reset to vcm with Cin on vin and Cf on v2
-    sampled = -caps.cin * vin - caps.cf * v2
+    # x1 reset to vcm with Cin on vin and Cf on v2, while Cq's plate brings
+    # v1's charge to vcm
+    vcm1 = kick(section, caps.cq * v1)
+    sampled = -caps.cin * vin - caps.cf * v2 + (caps.cin + caps.cf + caps.x1) * vcm1
 
-    # Phase 2, A1 integrates
+    # Phase 2, A1 integrates, with the plates of Cin and Cf returned to vcm
+    vcm2 = kick(section, caps.cin * vin + caps.cf * v2)
     feedback1 = caps.c1 + caps.cq
-    charge1 = q1 + sampled + noise1
+    charge1 = q1 + sampled + noise1 + (caps.cin + caps.cf) * vcm2
     v1_target = -charge1 / (feedback1 + caps.total1 / gain)
     if linear:
         v1_end = v1_target + (v1 - v1_target) * residue(section, caps.beta1, tail1)
@@ -412,6 +431,19 @@ def read_wires(text):
     return wires
 
 
+NODE_MIM = re.compile(r"^x\S+\s+(\w+)\s+vss\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u\s*$", re.I)
+
+
+def read_decoupling(text, node, area_scale=1.0):
+    """cap_cmim and wire load from a node to vss in the filter netlist, F."""
+    total = read_wires(text).get(node, 0.0)
+    for line in text.splitlines():
+        match = NODE_MIM.match(line.strip())
+        if match and match.group(1).lower() == node:
+            total += unit_farads(float(match.group(2)), float(match.group(3)), area_scale)
+    return total
+
+
 def unit_farads(w_um, l_um, area_scale=1.0):
     return area_scale * CMIM_AREA_F_UM2 * w_um * l_um + CMIM_EDGE_F_UM * 2 * (w_um + l_um)
 
@@ -475,7 +507,7 @@ def figures(section):
 # -----------------------------------------------------------------------------
 # Section from the block simulations of one corner
 # -----------------------------------------------------------------------------
-def section_from_blocks(blocks, caps, temp_c, mode="fm"):
+def section_from_blocks(blocks, caps, temp_c, mode="fm", vcm=None):
     """Settling is the single pole of the op-amp's unity-gain frequency at each
     integrator's feedback factor. The measured step residues ring through zero
     near the window's end, and as tails they moved f0 further from the
@@ -493,4 +525,4 @@ def section_from_blocks(blocks, caps, temp_c, mode="fm"):
         raise ModelError(f"unknown range {mode}")
     opamp = OpAmp(gain=blocks["gain"], ugf=ugf, slew=slew, noise=blocks["noise"],
                   supply=supply)
-    return Section(caps, opamp, Timing(fs, 0.5 / fs - PHASE_LOSS), temp_c=temp_c)
+    return Section(caps, opamp, Timing(fs, 0.5 / fs - PHASE_LOSS), temp_c=temp_c, vcm=vcm)

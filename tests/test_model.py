@@ -295,3 +295,24 @@ def test_swapped_counts_move_the_model_f0(tmp_path):
                                     ROOT / "cells/purif.spice")
     found = model.figures(ideal(planted))
     assert found.f0 / (FS / 4) - 1 == pytest.approx(0.049, abs=0.003)
+
+
+# -----------------------------------------------------------------------------
+# vcm kick
+# -----------------------------------------------------------------------------
+def test_vcm_pin_decoupling_read_from_the_filter():
+    text = (ROOT / "cells/purif.spice").read_text()
+    expected = 2 * model.unit_farads(58, 58) + 80e-15
+    assert model.read_decoupling(text, "vcm") == pytest.approx(expected)
+
+
+def test_ten_pf_on_the_pin_has_settled_its_kick():
+    base = model.figures(ideal())
+    kicked = model.figures(replace(ideal(), vcm=model.Vcm(100, 10e-12)))
+    assert abs(kicked.f0 / base.f0 - 1) < 1e-5
+
+
+def test_slow_vcm_decoupler_pulls_f0_down():
+    # Tens of pF through the 100 ohm source are still moving at the phase end
+    kicked = model.figures(replace(ideal(), vcm=model.Vcm(100, 40e-12)))
+    assert -0.005 < kicked.f0 / (FS / 4) - 1 < -0.001
