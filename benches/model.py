@@ -29,10 +29,6 @@ STEP_SMALL, STEP_LARGE = 100e-9, 250e-9
 FINAL_GUARD = 1e-9
 SLEW_SPAN = 10e-9
 
-# ngspice time-outs, in seconds of wall clock
-BLOCK_TIMEOUT = 1200
-RING_TIMEOUT = 5000
-
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 
@@ -55,16 +51,14 @@ def compose(deck, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, deck, folder, header, netlist, timeout):
-    """Run one deck in folder; return the figures it printed."""
+def simulate(name, deck, folder, header, netlist):
+    """Run one deck in folder; return the figures it printed. The bench's own
+    time limit in the configuration bounds the runs."""
     path = folder / f"{name}.sp"
     path.write_text(compose(ROOT / deck, header, netlist))
     log = folder / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, timeout=timeout,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name}: ngspice ran past {timeout} s") from error
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode} (see {log})")
@@ -95,8 +89,7 @@ def need(figures, name, block):
 # Block results
 # -----------------------------------------------------------------------------
 def open_loop(folder, header, netlist):
-    figures = simulate("open_loop", "benches/opamp_ac.sp", folder, header, netlist,
-                       BLOCK_TIMEOUT)
+    figures = simulate("open_loop", "benches/opamp_ac.sp", folder, header, netlist)
     return {
         "gain": 10 ** (need(figures, "gain_db", "open_loop") / 20),
         "ugf": need(figures, "ugf_fm_mhz", "open_loop") * 1e6,
@@ -106,8 +99,7 @@ def open_loop(folder, header, netlist):
 
 
 def noise(folder, header, netlist):
-    figures = simulate("noise", "benches/model_noise.sp", folder, header, netlist,
-                       BLOCK_TIMEOUT)
+    figures = simulate("noise", "benches/model_noise.sp", folder, header, netlist)
     data = read_columns(folder / "noise.dat", 2)
     frequency, density = data[:, 0], data[:, 1]
     if not (frequency[0] <= FM_CENTRE <= frequency[-1]):
@@ -127,7 +119,7 @@ def step_residue(time, values, start, window, stop):
 
 
 def steps(folder, header, netlist, window):
-    simulate("step", "benches/model_step.sp", folder, header, netlist, BLOCK_TIMEOUT)
+    simulate("step", "benches/model_step.sp", folder, header, netlist)
     data = read_columns(folder / "step.dat", 4)
     time, v1, v2 = data[:, 0], data[:, 1], data[:, 2]
     if time[-1] < STEP_LARGE + 100e-9:
@@ -145,7 +137,7 @@ def steps(folder, header, netlist, window):
 
 
 def ring(folder, header, netlist):
-    simulate("fm_ring", "benches/fm_ring.sp", folder, header, netlist, RING_TIMEOUT)
+    simulate("fm_ring", "benches/fm_ring.sp", folder, header, netlist)
     data = read_columns(folder / "ring.dat", 6)
     fit = measure_ring(data[:, 0], data[:, 1], data[:, 2], data[:, 3])
     return {"f0": fit.f0, "q": fit.q}

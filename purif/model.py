@@ -175,7 +175,11 @@ def settle(section, beta, tail, start, target):
 # One clock period
 # -----------------------------------------------------------------------------
 def hold(charge, feedback, stray, gain):
-    """Settled output of an integrator that holds charge on its virtual ground."""
+    """Settled output of an integrator that holds charge on its virtual ground.
+
+    A holding integrator's feedback factor is near one, so it is taken as
+    settled by the end of its hold phase.
+    """
     return -charge / (feedback * (1 + 1 / gain) + stray / gain)
 
 

@@ -1,6 +1,6 @@
 # Purif
 
-Purif is a switched-capacitor bandpass IF filter IP for an AM/FM broadcast receiver on IHP SG13G2. One section is a damped two-integrator biquad with a centre frequency of a quarter of the clock: 10.7 MHz at a 42.8 MHz clock for FM, 455 kHz at 1.82 MHz for AM, both with a Q of 20. Centre frequency and Q come from capacitor ratios and need no trim, also while clocked logic shares the supply. The range pin changes only the op-amp bias. The IP runs from 3.0 to 3.6 V over -20 to 85 C and uses sg13_hv MOS, cap_cmim and rppd only.
+Purif is a switched-capacitor bandpass IF filter IP for an AM/FM broadcast receiver on IHP SG13G2. One section is a damped two-integrator biquad with a centre frequency of a quarter of the clock: 10.7 MHz at a 42.8 MHz clock for FM, 455 kHz at 1.82 MHz for AM, both with a Q of 20. Centre frequency and Q come from capacitor ratios and need no trim, also while clocked logic shares the supply. The range pin changes only the op-amp bias. The IP runs from 3.0 to 3.6 V over -20 to 85 C and uses sg13_hv MOS, cap_cmim and rppd only. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives both ranges, the op-amp, the model's figures and the budget of two sections in cascade.
 
 ## 1. Block diagram
 
@@ -34,7 +34,7 @@ The signal path runs through two op-amp integrators in a loop. The op-amps and b
 
 ## 2. Results
 
-The figures below come from one whole `signoff run signoff/purif.toml` of commit 3d4d139 on a clean clone (run A of 2026-12-25, four corners and ten fixed-seed mismatch samples at tt). Every filter bench in that run simulates the op-amp core extracted from its layout, with the other blocks as schematics. The schematic column is from `signoff sim --schematic` runs of the same circuits at tt. The value table of run A is `runs/values_3d4d139.csv`.
+The figures below come from one whole `signoff run signoff/purif.toml` of commit 3d4d139 on a clean clone (run A of 2026-12-25, four corners and ten fixed-seed mismatch samples at tt). Every filter bench in that run simulates the op-amp core extracted from its layout, with the other blocks as schematics. The schematic column is from `signoff sim --schematic` runs of the same circuits at tt. The value table of run A is `runs/values_3d4d139.csv`. The model rows come from run M, `make model-records` on commit 76bbd49, whose circuits equal those of 3d4d139: the model bench at the four corners, with its block simulations and FM ring on the extracted op-amp (`runs/model_corners.csv`).
 
 The rows of the specification stand as follows.
 
@@ -50,8 +50,8 @@ The rows of the specification stand as follows.
 | opamp_ugf, into 2 pF   | at least 150 MHz    | 301.7         | 366.5         | 274.7 at ss_hot                | met     |
 | opamp_pm_fm            | at least 55 deg     | 68.4          | 68.1          | 59.8 at ff_cold                | met     |
 | opamp_pm_am            | at least 55 deg     | 78.7          | 81.1          | 75.5 at ff_cold                | met     |
-| model_f0               | at most 0.5%        | none          | none          | none                           | pending, no model yet |
-| fm_dr (stretch)        | at least 60 dB      | none          | none          | none                           | no model yet |
+| model_f0               | at most 0.5%        | (model)       | 0.09%         | 0.51% at ff_cold               | pending |
+| fm_dr (stretch)        | at least 60 dB      | (model)       | 48.1 (model)  | 47.7 at ss_hot (model)         | missed  |
 | am_power (stretch)     | at most 1.5 mW      | 2.72          | 2.72          | (tt only)                      | missed  |
 
 The op-amp core alone, in `signoff run signoff/opamp.toml` of run A, is DRC clean and LVS matched, and on its extraction reads a unity-gain frequency of 278.8 to 480.9 MHz, an FM phase margin of 60.0 to 73.3 degrees and an AM phase margin of 75.7 to 83.1 degrees over the four corners. Its own LU.b measurement reads at most 5.78 um from a substrate tie, and no wide-metal space is short (smallest margin 0.06 um). That configuration ends SIGNOFF PASS, and its value table is `runs/values_opamp_3d4d139.csv`. The core measures 62.9 by 97.1 um (6,106 um2).
@@ -86,6 +86,8 @@ The plots show the step rings at tt from run A. The dots are the samples at the 
 
 ![Op-amp core](doc/opamp_layout.png)
 
+The model's centre frequency agrees with the transistor ring within 0.5% at three corners and misses by 0.51% at ff_cold, the corner where the ring also reads Q 25.8 against the model's 20.4 (design notes, section 15). Its dynamic range of about 48 dB, from kT/C and an estimate of the op-amp's noise, misses the 60 dB stretch.
+
 FM Q misses at ff_cold, where both op-amps end their phase short, while at ss_hot they end long. The feedforward doublet's balance moves with the corner, and three recorded attempts (design notes, section 8) did not hold it with one Cm2. The tone fit refuses the fm_tone records at tt and ff_cold, so the gain and supply-rejection rows have no figure there (section 14 of the design notes gives the figures read from a later window). Supply power at tt is 19.38 mW against a design target of 19 mW, and one of the ten mismatch samples reads 20.11 mW. Everything not met or not built stands in `signoff/pending` with its reason.
 
 The shortest bench of each block was also run at the crossings of the specification's ranges (`make crossings`, `runs/crossings.csv`, made on the working tree of commit 3d4d139 with its circuits unchanged). The op-amp and clock rows hold in every case, and the settle rows miss in the same way as at the corners.
@@ -102,7 +104,7 @@ The test command runs the pytest suite (about 15 seconds) and then `signoff run`
 
     make test
 
-`make help` lists the other targets: one bench at one corner (`make bench BENCH=settle CORNER=ss_hot`), the layout and its picture, and the records that are too long for CI (`make crossings`, `make psr-paths CORNER=tt`, results in `runs/`).
+`make help` lists the other targets: one bench at one corner (`make bench BENCH=settle CORNER=ss_hot`), the layout and its picture, and the records that are too long for CI (`make model-records`, `make crossings`, `make psr-paths CORNER=tt`, results in `runs/`). `make model-records` runs the model bench at the four corners, four at a time, and took 33 minutes in run M, while a sign-off run of the planted faults shared the 8 cores.
 
 ## 4. Sign-off
 
@@ -117,9 +119,9 @@ The files are laid out as follows.
 | `cells/`           | one hand-written SPICE subcircuit a block; `purif_caps.spice` is generated by `purif_caps.py` |
 | `layout/`          | klayout.db script of the op-amp core and its picture script        |
 | `benches/`         | ngspice decks and their post scripts                              |
-| `purif/`           | ring fit, tone fit, settling, clock-phase, kit-rule and waveform code used by the benches |
+| `purif/`           | biquad model and cascade budget; ring fit, tone fit, settling, clock-phase, kit-rule and waveform code used by the benches |
 | `signoff/`         | sign-off configuration, locked limits and the pending list        |
 | `tests/`           | pytest suite, its input cases and the planted faults              |
 | `tools/`           | longer records outside CI                                         |
 | `runs/`            | results of those records                                          |
-| `doc/`             | design review table and design notes                              |
+| `doc/`             | datasheet and its plots, design review table and design notes     |
