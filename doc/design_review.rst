@@ -74,8 +74,10 @@ The findings are listed in the order they were raised.
      - A tens-of-pF vcm decoupler kicked through the 100 ohm source has not
        settled by the end of a phase and moves f0 by 0.3 to 0.7%.
      - Switch references take the vcm pin with 10 pF on chip, the op-amp
-       inputs take it through 12.5 kohm and 4 pF.
-     - fm_ring through the bench's 100 ohm vcm source (row main_tt)
+       inputs take it through 1.25 kohm and 40 pF.
+     - fm_ring through the bench's 100 ohm vcm source (row main_tt); the
+       model carries the pin's kick (tests/test_model.py, a 40 pF decoupler
+       moves f0 by -0.17%, the 10 pF one by less than 0.001%)
    * - R7
      - medium
      - At 3.6 V the rail-to-rail gates see 9% over the kit's 3.3 V rating,
@@ -100,7 +102,8 @@ The findings are listed in the order they were raised.
      - kT/C gives about 55 dB of dynamic range against the 60 dB stretch,
        and 3.5 times the capacitance would break the power row.
      - None. The stretch row stays printed with the model's figure.
-     - model dr_db (stretch fm_dr), not built yet
+     - model dr_db (stretch fm_dr): 47.7 to 48.7 dB over the corners
+       (runs/model_corners.csv), kT/C and an estimate of the op-amp's noise
    * - S1
      - high
      - With Cf 26, C2 16 and Cb 32 units, A2 swings 1.41 times as far as A1

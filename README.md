@@ -34,7 +34,7 @@ The signal path runs through two op-amp integrators in a loop. The op-amps and b
 
 ## 2. Results
 
-The figures below come from one whole `signoff run signoff/purif.toml` of commit 3d4d139 on a clean clone (run A of 2026-12-25, four corners and ten fixed-seed mismatch samples at tt). Every filter bench in that run simulates the op-amp core extracted from its layout, with the other blocks as schematics. The schematic column is from `signoff sim --schematic` runs of the same circuits at tt. The value table of run A is `runs/values_3d4d139.csv`. The model rows come from run M, `make model-records` on commit 76bbd49, whose circuits equal those of 3d4d139: the model bench at the four corners, with its block simulations and FM ring on the extracted op-amp (`runs/model_corners.csv`).
+The figures below come from one whole `signoff run signoff/purif.toml` of commit 3d4d139 on a clean clone (run A of 2026-12-25, four corners and ten fixed-seed mismatch samples at tt). Every filter bench in that run simulates the op-amp core extracted from its layout, with the other blocks as schematics. The schematic column is from `signoff sim --schematic` runs of the same circuits at tt. The value table of run A is `runs/values_3d4d139.csv`. The model rows come from run M, `make model-records` on commit 76bbd49, whose circuits equal those of 3d4d139: the model bench at the four corners, with its block simulations and FM ring on the extracted op-amp (`runs/model_corners.csv`). Run B, the whole CI run of commit d7b7211 on a clean clone, reproduced run A's value table line for line, and its model rows equal run M's (`runs/values_d7b7211.csv`). It ends SIGNOFF OPEN, with every failed item on the pending list.
 
 The rows of the specification stand as follows.
 
@@ -100,7 +100,7 @@ The main job is the FM ring at the typical corner. It installs the Python packag
 
     make ring
 
-The test command runs the pytest suite (about 15 seconds) and then `signoff run` on each configuration in `signoff/`. Run A took 79 minutes (4,734 s), while the crossings runs took two of the cores on 8 cores:
+The test command runs the pytest suite (about 15 seconds) and then `signoff run` on each configuration in `signoff/`. Run B, `.ci/run` on a clean clone of commit d7b7211, took 87 minutes (5,236 s) on 8 cores with nothing else running:
 
     make test
 

@@ -31,44 +31,44 @@ The section's transfer function from vin to vout, sampled at the end of phase 1,
 
 with K1 = Cf/C1, K2 = Cb/C2, Kd = Cq/C1 and Kin = Cin/C1. The capacitors are whole units of 25 fF, listed below. K1·K2 equals 2 + Kd exactly, which places the centre at fs/4.
 
-| Capacitor | Units | Value  | Role                               |
-|-----------|-------|--------|------------------------------------|
-| C1        | 25    | 625 fF | integrator 1 feedback              |
-| Cq        | 2     | 50 fF  | damping, delay-free onto A1        |
-| Cf        | 36    | 900 fF | v2 into integrator 1               |
-| C2        | 18    | 450 fF | integrator 2 feedback              |
-| Cb        | 26    | 650 fF | v1 into integrator 2               |
-| Cin       | 28    | 700 fF | switched input                     |
+| Capacitor | Units | Value  | Role                        |
+|-----------|-------|--------|-----------------------------|
+| C1        | 25    | 625 fF | integrator 1 feedback       |
+| Cq        | 2     | 50 fF  | damping, delay-free onto A1 |
+| Cf        | 36    | 900 fF | v2 into integrator 1        |
+| C2        | 18    | 450 fF | integrator 2 feedback       |
+| Cb        | 26    | 650 fF | v1 into integrator 2        |
+| Cin       | 28    | 700 fF | switched input              |
 
 ## 2. Pins
 
 The section has eight pins.
 
-| Pin   | Direction | Level              | Function                                  |
-|-------|-----------|--------------------|-------------------------------------------|
-| vdd   | supply    | 3.0 to 3.6 V       | analog and clock supply                   |
-| vss   | supply    | 0 V                | ground and substrate                      |
-| vin   | in        | vcm ± 25 mV        | IF input, sampled by Cin                  |
-| vcm   | in        | vdd/2              | mid-rail reference, 10 pF on chip         |
-| clk   | in        | CMOS, 50% duty     | 42.8 MHz (FM) or 1.82 MHz (AM)            |
-| iref  | in        | 20 µA into the pin | bias reference                            |
-| range | in        | CMOS               | high selects FM bias, low AM bias         |
-| vout  | out       | vcm ± 0.5 V        | bandpass output (A1), held in phase 1     |
+| Pin   | Direction | Level              | Function                              |
+|-------|-----------|--------------------|---------------------------------------|
+| vdd   | supply    | 3.0 to 3.6 V       | analog and clock supply               |
+| vss   | supply    | 0 V                | ground and substrate                  |
+| vin   | in        | vcm ± 25 mV        | IF input, sampled by Cin              |
+| vcm   | in        | vdd/2              | mid-rail reference, 10 pF on chip     |
+| clk   | in        | CMOS, 50% duty     | 42.8 MHz (FM) or 1.82 MHz (AM)        |
+| iref  | in        | 20 µA into the pin | bias reference                        |
+| range | in        | CMOS               | high selects FM bias, low AM bias     |
+| vout  | out       | vcm ± 0.5 V        | bandpass output (A1), held in phase 1 |
 
 ## 3. Operating conditions
 
 The figures of this datasheet hold under the conditions below. The benches feed every input through the source impedance listed, and load vout with a copy of the next section's input sampling network.
 
-| Condition             | Value                                                   |
-|-----------------------|---------------------------------------------------------|
-| supply                | 3.0 to 3.6 V, through 1 ohm and 2 nH with clocked logic on the same node |
-| temperature           | -20 to 85 C                                             |
-| process corners       | tt at 3.3 V and 27 C; ss at 3.0 V and -20 C or 85 C; ff at 3.6 V and -20 C |
-| clock                 | 0.3 ns edges in FM, 2 ns in AM, through 50 ohm          |
-| iref                  | 20 µA, source of 1 Mohm and 0.5 pF                      |
-| vcm                   | vdd/2 through 100 ohm                                   |
-| vin                   | through 330 ohm, at most ±25 mV for the rated output    |
-| range                 | through 1 kohm                                          |
+| Condition       | Value                                                                      |
+|-----------------|----------------------------------------------------------------------------|
+| supply          | 3.0 to 3.6 V, through 1 ohm and 2 nH with clocked logic on the same node   |
+| temperature     | -20 to 85 C                                                                |
+| process corners | tt at 3.3 V and 27 C; ss at 3.0 V and -20 C or 85 C; ff at 3.6 V and -20 C |
+| clock           | 0.3 ns edges in FM, 2 ns in AM, through 50 ohm                             |
+| iref            | 20 µA, source of 1 Mohm and 0.5 pF                                         |
+| vcm             | vdd/2 through 100 ohm                                                      |
+| vin             | through 330 ohm, at most ±25 mV for the rated output                       |
+| range           | through 1 kohm                                                             |
 
 Gate stress. The clock generator, its drivers and the bias range switches swing their gates from vss to vddsw. These devices are at least 0.6 µm (NMOS) and 0.5 µm (PMOS) long, the length condition of the kit's 3.3 V gate rating. At a 3.6 V supply the highest gate voltage in the FM ring bench is 3.50 V at ff_cold, 6% over that rating (schematic clock generator, model bench run of commit 76bbd49). The vddsw filter's drop keeps it below the 3.6 V supply. No regulator is included, because the supply range ends at 3.6 V.
 
@@ -78,11 +78,12 @@ Gate stress. The clock generator, its drivers and the bias range switches swing 
 
 Each figure below names its view and its run. The runs are the following.
 
-| Run   | What was run                                                                 |
-|-------|------------------------------------------------------------------------------|
-| A     | `signoff run signoff/purif.toml` and `signoff/opamp.toml` of commit 3d4d139 on a clean clone, four corners and ten fixed-seed mismatch samples at tt; the op-amp core extracted from its layout, the other blocks as schematics |
-| S     | `signoff sim --schematic` of the same circuits at tt, every block as a schematic |
-| M     | `make model-records` on commit 76bbd49 (circuits equal to 3d4d139): the model bench at the four corners, whose block simulations and FM ring use the extracted op-amp core, with the model of commit 485cea5 |
+| Run | What was run                                                                                                                                                                                                                    |
+|-----|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| A   | `signoff run signoff/purif.toml` and `signoff/opamp.toml` of commit 3d4d139 on a clean clone, four corners and ten fixed-seed mismatch samples at tt; the op-amp core extracted from its layout, the other blocks as schematics |
+| S   | `signoff sim --schematic` of the same circuits at tt, every block as a schematic                                                                                                                                                |
+| M   | `make model-records` on commit 76bbd49 (circuits equal to 3d4d139): the model bench at the four corners, whose block simulations and FM ring use the extracted op-amp core, with the model of commit 485cea5                    |
+| B   | `.ci/run` on a clean clone of commit d7b7211: run A's value table again, line for line, and the model rows of run M |
 
 The model figures are the section's pole and its gain at the pole, from the block simulations of the same corner. The model's noise includes an estimate of the op-amp's noise from `.noise`, because ngspice has no periodic noise analysis.
 
@@ -90,21 +91,21 @@ The model figures are the section's pole and its gain at the pole, from the bloc
 
 The FM figures are listed below, with the minimum, typical (tt) and maximum over the four corners.
 
-| Parameter                 | Limit             | View       | Min    | Typ    | Max    | Run |
-|---------------------------|-------------------|------------|--------|--------|--------|-----|
-| centre frequency, MHz     | 10.5395 to 10.8605 | extracted | 10.644 | 10.703 | 10.703 | A   |
-|                           |                   | schematic  |        | 10.704 |        | S   |
-|                           |                   | model      | 10.663 | 10.693 | 10.699 | M |
-| model against the ring, % | at most 0.5       | model      | 0.02 | 0.09 | 0.51 | M |
-| Q                         | 16 to 24          | extracted  | 21.69  | 22.77  | 25.78  | A   |
-|                           |                   | schematic  |        | 22.64  |        | S   |
-|                           |                   | model      | 20.39 | 20.42 | 20.64 | M |
-| centre gain, dB           | 24 to 28          | extracted  | 26.07  | no figure | 26.42 | A |
-|                           |                   | model      | 25.92 | 25.93 | 25.99 | M |
-| supply rejection, dB      | at least 20       | extracted  | 32.07  | no figure | 32.2 | A |
-|                           |                   | model, op-amp path only | 27.9 | 28.5 | 29.7 | M |
-| output noise, µV RMS      |                   | model (estimate) | 1294 | 1388 | 1449 | M |
-| dynamic range, dB         | 60 (stretch)      | model (estimate) | 47.7 | 48.1 | 48.7 | M |
+| Parameter                 | Limit              | View                    | Min    | Typ       | Max    | Run |
+|---------------------------|--------------------|-------------------------|--------|-----------|--------|-----|
+| centre frequency, MHz     | 10.5395 to 10.8605 | extracted               | 10.644 | 10.703    | 10.703 | A   |
+|                           |                    | schematic               |        | 10.704    |        | S   |
+|                           |                    | model                   | 10.663 | 10.693    | 10.699 | M   |
+| model against the ring, % | at most 0.5        | model                   | 0.02   | 0.09      | 0.51   | M   |
+| Q                         | 16 to 24           | extracted               | 21.69  | 22.77     | 25.78  | A   |
+|                           |                    | schematic               |        | 22.64     |        | S   |
+|                           |                    | model                   | 20.39  | 20.42     | 20.64  | M   |
+| centre gain, dB           | 24 to 28           | extracted               | 26.07  | no figure | 26.42  | A   |
+|                           |                    | model                   | 25.92  | 25.93     | 25.99  | M   |
+| supply rejection, dB      | at least 20        | extracted               | 32.07  | no figure | 32.2   | A   |
+|                           |                    | model, op-amp path only | 27.9   | 28.5      | 29.7   | M   |
+| output noise, µV RMS      |                    | model (estimate)        | 1294   | 1388      | 1449   | M   |
+| dynamic range, dB         | 60 (stretch)       | model (estimate)        | 47.7   | 48.1      | 48.7   | M   |
 
 The extracted Q misses its limit at ff_cold, where both op-amps end their integrating phase short. The centre gain and supply rejection have figures at ss_cold and ss_hot only, because the tone fit refuses the records at tt and ff_cold (design notes, section 14). From a window started 0.05 µs later the tt records read 26.44 dB of gain and 30.8 dB of supply rejection. The model's f0 agrees with the ring within 0.5% at tt, ss_cold and ss_hot and misses by 0.51% at ff_cold (design notes, section 15). The model's Q does not follow the extracted Q above 20.4, because the model's single-pole settling leaves out what raises Q on transistors.
 
@@ -112,30 +113,30 @@ The extracted Q misses its limit at ff_cold, where both op-amps end their integr
 
 The AM figures are listed below.
 
-| Parameter                 | Limit              | View       | Min     | Typ     | Max     | Run |
-|---------------------------|--------------------|------------|---------|---------|---------|-----|
-| centre frequency, kHz     | 450.45 to 459.55   | extracted  | 453.94  | 454.08  | 454.20  | A   |
-|                           |                    | schematic  |         | 454.13  |         | S   |
-|                           |                    | model      | 454.96 | 454.97 | 454.97 | M |
-| Q                         |                    | model      | 20.38 | 20.39 | 20.39 | M |
-| centre gain, dB           |                    | model      | 25.92 | 25.92 | 25.92 | M |
-| dynamic range, dB         |                    | model (estimate) | 50.5 | 50.8 | 51.6 | M |
+| Parameter             | Limit            | View             | Min    | Typ    | Max    | Run |
+|-----------------------|------------------|------------------|--------|--------|--------|-----|
+| centre frequency, kHz | 450.45 to 459.55 | extracted        | 453.94 | 454.08 | 454.20 | A   |
+|                       |                  | schematic        |        | 454.13 |        | S   |
+|                       |                  | model            | 454.96 | 454.97 | 454.97 | M   |
+| Q                     |                  | model            | 20.38  | 20.39  | 20.39  | M   |
+| centre gain, dB       |                  | model            | 25.92  | 25.92  | 25.92  | M   |
+| dynamic range, dB     |                  | model (estimate) | 50.5   | 50.8   | 51.6   | M   |
 
-The AM model uses the AM unity-gain frequency from the open-loop simulation, the FM slew rate over eight and the FM noise density, since the step and noise blocks are simulated in FM. The AM clock leaves 274 ns a phase, and the section settles completely.
+The AM model uses the AM unity-gain frequency from the open-loop simulation, the FM slew rate over eight and the FM noise density, since the step and noise blocks are simulated in FM. The AM clock leaves 274 ns a phase, and the section settles completely. The transistor filter's AM centre sits 0.2% below the model's, which the model does not describe.
 
 ### 4.4 Op-amp
 
 The op-amp figures come from the extracted core in the filter's vdda network with the second op-amp drawing its share. The rows of the specification are held into 2 pF at unity feedback.
 
-| Parameter                          | Limit          | View      | Min    | Typ    | Max    | Run |
-|------------------------------------|----------------|-----------|--------|--------|--------|-----|
-| unity-gain frequency, FM, MHz      | at least 150   | extracted | 278.8  | 368.4  | 480.9  | A (opamp.toml) |
-| phase margin, FM, deg              | at least 55    | extracted | 60.0   | 68.1   | 73.3   | A (opamp.toml) |
-| phase margin, AM, deg              | at least 55    | extracted | 75.7   | 81.0   | 83.1   | A (opamp.toml) |
-| DC gain, dB                        |                | extracted | 90.0 | 91.3 | 91.6 | M |
-| slew rate in integrator 1, V/µs    |                | extracted | 320 | 432 | 546 | M |
-| input noise at 10.7 MHz, nV/√Hz    |                | extracted | 4.09 | 4.85 | 5.88 | M |
-| supply rejection at 10.7 MHz, dB   |                | extracted | 31.2 | 33.4 | 35.6 | M |
+| Parameter                        | Limit        | View      | Min   | Typ   | Max   | Run            |
+|----------------------------------|--------------|-----------|-------|-------|-------|----------------|
+| unity-gain frequency, FM, MHz    | at least 150 | extracted | 278.8 | 368.4 | 480.9 | A (opamp.toml) |
+| phase margin, FM, deg            | at least 55  | extracted | 60.0  | 68.1  | 73.3  | A (opamp.toml) |
+| phase margin, AM, deg            | at least 55  | extracted | 75.7  | 81.0  | 83.1  | A (opamp.toml) |
+| DC gain, dB                      |              | extracted | 90.0  | 91.3  | 91.6  | M              |
+| slew rate in integrator 1, V/µs  |              | extracted | 320   | 432   | 546   | M              |
+| input noise at 10.7 MHz, nV/√Hz  |              | extracted | 4.09  | 4.85  | 5.88  | M              |
+| supply rejection at 10.7 MHz, dB |              | extracted | 31.2  | 33.4  | 35.6  | M              |
 
 The open-loop response at tt is shown below (run M).
 
@@ -155,13 +156,13 @@ The FM step ring at tt is shown below (run A, extracted op-amp). The dots are th
 
 The fixed-seed mismatch run of the transistor filter and the model's spread of every unit capacitor are listed below.
 
-| Figure               | View      | Samples | Min    | Mean   | Max    | Sigma  | Run |
-|----------------------|-----------|---------|--------|--------|--------|--------|-----|
-| FM f0, MHz           | extracted | 10      | 10.698 | 10.720 | 10.741 | 0.013  | A   |
-| FM Q                 | extracted | 10      | 21.74  | 22.21  | 22.94  | 0.47   | A   |
-| FM power, mW         | extracted | 10      | 18.65  | 19.27  | 20.11  | 0.46   | A   |
-| FM f0, MHz           | model, capacitors only | 100 | 10.675 | 10.693 | 10.714 | 0.0066 | M |
-| FM Q                 | model, capacitors only | 100 | 20.32 | 20.41 | 20.52 | 0.040 | M |
+| Figure       | View                   | Samples | Min    | Mean   | Max    | Sigma  | Run |
+|--------------|------------------------|---------|--------|--------|--------|--------|-----|
+| FM f0, MHz   | extracted              | 10      | 10.698 | 10.720 | 10.741 | 0.013  | A   |
+| FM Q         | extracted              | 10      | 21.74  | 22.21  | 22.94  | 0.47   | A   |
+| FM power, mW | extracted              | 10      | 18.65  | 19.27  | 20.11  | 0.46   | A   |
+| FM f0, MHz   | model, capacitors only | 100     | 10.675 | 10.693 | 10.714 | 0.0066 | M   |
+| FM Q         | model, capacitors only | 100     | 20.32  | 20.41  | 20.52  | 0.040  | M   |
 
 The transistor samples include device mismatch in the op-amps, switches and bias, and one sample exceeds the 20 mW power limit. The model draws each 25 fF unit with the kit's area mismatch (0.245% a unit) and keeps the op-amp at its tt figures.
 
@@ -169,10 +170,10 @@ The transistor samples include device mismatch in the op-amps, switches and bias
 
 Supply power is taken from the transient of the ring benches through a zero-volt source at the vdd pin, at tt.
 
-| Range | Limit          | View      | Power    | Run |
-|-------|----------------|-----------|----------|-----|
-| FM    | at most 20 mW  | extracted | 19.38 mW | A   |
-| AM    | 1.5 mW (stretch) | extracted | 2.72 mW | A  |
+| Range | Limit            | View      | Power    | Run |
+|-------|------------------|-----------|----------|-----|
+| FM    | at most 20 mW    | extracted | 19.38 mW | A   |
+| AM    | 1.5 mW (stretch) | extracted | 2.72 mW  | A   |
 
 FM power meets its limit, and the 19 mW design target is not met. The AM stretch is missed.
 
@@ -180,11 +181,11 @@ FM power meets its limit, and the 19 mW design target is not met. The AM stretch
 
 Two tones of equal output, 100 kHz either side of f0 in FM and 4 kHz in AM, were run through the model with the op-amp's slew rate as its only nonlinearity. The third-order products are listed below (run M).
 
-| Range | Output peak of the pair | Min IM3 | Typ IM3 | Max IM3 |
-|-------|-------------------------|---------|---------|---------|
-| FM    | 0.5 V                   | -119.1 dBc (ff_cold) | -91.8 dBc | -71.0 dBc (ss_hot) |
-| FM    | 1.0 V                   | -71.0 dBc (ff_cold)  | -55.4 dBc | -38.5 dBc (ss_hot) |
-| AM    | 0.5 and 1.0 V           | no product above the arithmetic floor (below -230 dBc) | | |
+| Range | Output peak of the pair | Min IM3                                                | Typ IM3   | Max IM3            |
+|-------|-------------------------|--------------------------------------------------------|-----------|--------------------|
+| FM    | 0.5 V                   | -119.1 dBc (ff_cold)                                   | -91.8 dBc | -71.0 dBc (ss_hot) |
+| FM    | 1.0 V                   | -71.0 dBc (ff_cold)                                    | -55.4 dBc | -38.5 dBc (ss_hot) |
+| AM    | 0.5 and 1.0 V           | no product above the arithmetic floor (below -230 dBc) |           |                    |
 
 The op-amps' own gain nonlinearity and the switches' charge injection are not in the model, so these figures are a bound from slewing alone.
 
@@ -192,16 +193,16 @@ The op-amps' own gain nonlinearity and the switches' charge injection are not in
 
 Two sections in cascade form a fourth-order IF filter. The second section takes its input through one unit of Cin instead of 28, so that the pair's gain is near the single section's less 3 dB and the second section's op-amps stay within their swing. The budget of the pair at each corner, from the model, is listed below (run M).
 
-| Corner | Range | Gain, dB | Input for 0.5 V at the first output, mV | Second output, V peak | Noise, µV RMS | DR, dB | Supply rejection, dB | -3 dB width, kHz |
-|--------|-------|----------|------|------|------|------|------|------|
-| tt      | FM | 22.91 | 25.3 | 0.353 | 1432 | 44.8 | 21.7 | 337 |
-| ss_cold | FM | 22.90 | 25.3 | 0.353 | 1335 | 45.4 | 22.9 | 337 |
-| ss_hot  | FM | 23.00 | 25.1 | 0.354 | 1500 | 44.5 | 21.1 | 334 |
-| ff_cold | FM | 22.90 | 25.3 | 0.353 | 1389 | 45.1 | 22.2 | 338 |
-| tt      | AM | 22.90 | 25.3 | 0.353 | 1047 | 47.5 | 21.7 | 14.4 |
-| ss_cold | AM | 22.90 | 25.3 | 0.353 | 953  | 48.4 | 22.9 | 14.4 |
-| ss_hot  | AM | 22.90 | 25.3 | 0.353 | 1083 | 47.3 | 21.1 | 14.4 |
-| ff_cold | AM | 22.90 | 25.3 | 0.353 | 1033 | 47.7 | 22.2 | 14.4 |
+| Corner  | Range | Gain, dB | Input for 0.5 V at the first output, mV | Second output, V peak | Noise, µV RMS | DR, dB | Supply rejection, dB | -3 dB width, kHz |
+|---------|-------|----------|-----------------------------------------|-----------------------|---------------|--------|----------------------|------------------|
+| tt      | FM    | 22.91    | 25.3                                    | 0.353                 | 1432          | 44.8   | 21.7                 | 337              |
+| ss_cold | FM    | 22.90    | 25.3                                    | 0.353                 | 1335          | 45.4   | 22.9                 | 337              |
+| ss_hot  | FM    | 23.00    | 25.1                                    | 0.354                 | 1500          | 44.5   | 21.1                 | 334              |
+| ff_cold | FM    | 22.90    | 25.3                                    | 0.353                 | 1389          | 45.1   | 22.2                 | 338              |
+| tt      | AM    | 22.90    | 25.3                                    | 0.353                 | 1047          | 47.5   | 21.7                 | 14.4             |
+| ss_cold | AM    | 22.90    | 25.3                                    | 0.353                 | 953           | 48.4   | 22.9                 | 14.4             |
+| ss_hot  | AM    | 22.90    | 25.3                                    | 0.353                 | 1083          | 47.3   | 21.1                 | 14.4             |
+| ff_cold | AM    | 22.90    | 25.3                                    | 0.353                 | 1033          | 47.7   | 22.2                 | 14.4             |
 
 One section alone is 524 kHz wide in FM and 22.3 kHz in AM at tt. The second section's own noise sets the pair's dynamic range, because its signal is 3 dB below the first section's while its integrators carry the same capacitors. The supply rejection counts the op-amp path of both sections in phase, and the switch-driver path is not in the model.
 
