@@ -83,7 +83,7 @@ Each figure below names its view and its run. The runs are the following.
 | A   | `signoff run signoff/purif.toml` and `signoff/opamp.toml` of commit 3d4d139 on a clean clone, four corners and ten fixed-seed mismatch samples at tt; the op-amp core extracted from its layout, the other blocks as schematics |
 | S   | `signoff sim --schematic` of the same circuits at tt, every block as a schematic                                                                                                                                                |
 | M   | `make model-records` on commit 76bbd49 (circuits equal to 3d4d139): the model bench at the four corners, whose block simulations and FM ring use the extracted op-amp core, with the model of commit 485cea5                    |
-| B   | `.ci/run` on a clean clone of commit d7b7211: run A's value table again, line for line, and the model rows of run M |
+| B   | `.ci/run` on a clean clone of commit d7b7211: run A's value table again, line for line, and the model rows of run M                                                                                                             |
 
 The model figures are the section's pole and its gain at the pole, from the block simulations of the same corner. The model's noise includes an estimate of the op-amp's noise from `.noise`, because ngspice has no periodic noise analysis.
 
@@ -141,6 +141,26 @@ The op-amp figures come from the extracted core in the filter's vdda network wit
 The open-loop response at tt is shown below (run M).
 
 ![Op-amp open loop](opamp_open_loop.png)
+
+### 4.5 Own rows
+
+The sign-off also holds the rows below, which guard the clock phases, the zero-resistor gate generators, the output stage's headroom and the integrators' settling. All are from the extracted op-amp with the other blocks as schematics (runs A and B).
+
+| Parameter                           | Limit        | Min              | Typ    | Max              |
+|-------------------------------------|--------------|------------------|--------|------------------|
+| non-overlap gap, ns                 | 0.3 to 0.8   | 0.400 (ff_cold)  | 0.540  | 0.775 (ss_hot)   |
+| early-phase lead, ns                | 0.2 to 0.4   | 0.210 (ff_cold)  | 0.257  | 0.381 (ss_hot)   |
+| loop-1 zero gate sink, FM, V        | at least 0.2 | 0.462 (ss_cold)  | 0.911  | 1.30 (ff_cold)   |
+| loop-1 zero gate sink, AM, V        | at least 0.2 | 1.27 (ss_cold)   | 1.75   | 2.09 (ff_cold)   |
+| loop-2 zero gate source, FM, V      | at least 0.2 | 0.644 (ss_hot)   | 1.11   | 1.59 (ff_cold)   |
+| loop-2 zero gate source, AM, V      | at least 0.2 | 1.30 (ss_cold)   | 1.78   | 2.20 (ff_cold)   |
+| out_p margin at A2's swing limit, V | at least 0.1 | 0.141 (ss_hot)   | 0.329  | 0.512 (ff_cold)  |
+| A1 end-of-phase error, %            | within 0.3   | -0.546 (ff_cold) | +0.068 | +0.092 (ss_cold) |
+| A2 end-of-phase error, %            | within 0.3   | -0.509 (tt)      | -0.509 | +0.701 (ss_hot)  |
+| x1 release per volt of v1, mV/V     | within 1     | -1.74 (ss_hot)   | +0.36  | +0.36 (tt)       |
+| x1 release per volt of v2, mV/V     | within 1     | -1.10 (ss_hot)   | +0.10  | +0.10 (tt)       |
+
+The settling and x1-release rows miss at the corners shown and stand in the pending list.
 
 ## 5. Frequency response
 
