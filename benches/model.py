@@ -21,9 +21,6 @@ from purif.waveform import WaveformError, read_columns  # noqa: E402
 
 FM_CENTRE = 10.7e6
 
-# The benches feed vcm through 100 ohm
-VCM_SOURCE_OHM = 100
-
 # model_step.sp timing and drive
 STEP_SMALL, STEP_LARGE = 100e-9, 250e-9
 FINAL_GUARD = 1e-9
@@ -174,8 +171,7 @@ def main():
         scale = area_scale(header)
         caps = model.load_capacitors(ROOT / "cells/purif_caps.spice", ROOT / "cells/purif.spice",
                                      scale)
-        decoupling = model.read_decoupling((ROOT / "cells/purif.spice").read_text(), "vcm", scale)
-        vcm = model.Vcm(VCM_SOURCE_OHM, decoupling)
+        vcm = model.load_vcm(ROOT / "cells/purif.spice", scale)
         blocks = open_loop(folder, header, netlist)
         blocks |= noise(folder, header, netlist)
         blocks |= steps(folder, header, netlist, 0.5 / model.FM_CLOCK - model.PHASE_LOSS)
@@ -188,7 +184,7 @@ def main():
 
     error_pct = 100 * (found.f0 / transistors["f0"] - 1)
     (folder / "model.json").write_text(json.dumps(
-        {"blocks": blocks, "temp_c": temp_c, "area_scale": scale, "vcm_f": decoupling,
+        {"blocks": blocks, "temp_c": temp_c, "area_scale": scale, "vcm_f": vcm.capacitance,
          "model": vars(found), "ring": transistors}, indent=2))
 
     printed = {

@@ -31,6 +31,9 @@ PHASE_LOSS = 1.0e-9
 # The range pin cuts op-amp current by eight
 AM_CURRENT_RATIO = 8
 
+# The benches feed vcm through 100 ohm
+VCM_SOURCE_OHM = 100
+
 ARRAY_NAMES = ("c1", "cq", "cf", "c2", "cb", "cin")
 
 
@@ -480,6 +483,11 @@ def load_capacitors(caps_path, filter_path, area_scale=1.0, rng=None):
     arrays = read_arrays(Path(caps_path).read_text())
     wires = read_wires(Path(filter_path).read_text())
     return capacitors(arrays, wires, area_scale, rng)
+
+
+def load_vcm(filter_path, area_scale=1.0):
+    """The vcm pin's source and its decoupling in the filter netlist."""
+    return Vcm(VCM_SOURCE_OHM, read_decoupling(Path(filter_path).read_text(), "vcm", area_scale))
 
 
 # -----------------------------------------------------------------------------

@@ -30,7 +30,6 @@ TONE_SPACING = {"fm": 100e3, "am": 4e3}
 TONE_PEAKS = (0.5, 1.0)
 RESPONSE_POINTS = 801
 CASCADE_UNITS = 1
-VCM_SOURCE_OHM = 100
 
 
 def source_line(folders):
@@ -52,9 +51,7 @@ def load_run(folder, corner):
 def sections(run):
     caps = model.load_capacitors(ROOT / "cells/purif_caps.spice", ROOT / "cells/purif.spice",
                                  run["area_scale"])
-    decoupling = model.read_decoupling((ROOT / "cells/purif.spice").read_text(), "vcm",
-                                       run["area_scale"])
-    vcm = model.Vcm(VCM_SOURCE_OHM, decoupling)
+    vcm = model.load_vcm(ROOT / "cells/purif.spice", run["area_scale"])
     return {mode: model.section_from_blocks(run["blocks"], caps, run["temp_c"], mode, vcm)
             for mode in ("fm", "am")}
 
