@@ -106,7 +106,7 @@ def noise(folder, header, netlist):
 
 
 def step_residue(time, values, start, window, stop):
-    """Share of a step still missing window after its start, and the final value."""
+    """Share of a step still missing window after its start, and how far it moved."""
     begin = float(np.interp(start, time, values))
     final = float(np.interp(stop - FINAL_GUARD, time, values))
     end = float(np.interp(start + window, time, values))

@@ -79,14 +79,15 @@ def main():
 
     runs, failures = {}, []
     for corner in CORNERS:
-        found = None
+        found, reasons = None, []
         for folder in arguments.folders:
             run, reason = load_run(folder, corner)
             if run is not None:
                 found = run
                 break
+            reasons.append(reason)
         if found is None:
-            failures.append((corner, "no model bench result for this corner in the folders"))
+            failures.append((corner, "no model bench result: " + "; ".join(reasons)))
         else:
             runs[corner] = found
 
