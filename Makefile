@@ -39,7 +39,7 @@ cells: cells/purif_caps.spice
 # -----------------------------------------------------------------------------
 # Main job and tests
 # -----------------------------------------------------------------------------
-ring: setup cells layout
+ring: setup cells layout extraction
 	$(SIGNOFF) sim $(CONFIG) fm_ring --corner $(CORNER) --samples 0
 
 test: pytest signoff
@@ -47,20 +47,20 @@ test: pytest signoff
 pytest: setup cells
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cells layout
+signoff: setup cells layout extraction
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 # One bench at one corner, for example: make bench BENCH=opamp_ac CORNER=ss_cold
-bench: setup cells layout
+bench: setup cells layout extraction
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # -----------------------------------------------------------------------------
 # Op-amp core layout
 # -----------------------------------------------------------------------------
-.PHONY: layout layout-png
+.PHONY: layout layout-png extraction
 
 KLAYOUT      ?= klayout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -70,6 +70,14 @@ build/gds/purif_opamp.gds: layout/purif_opamp.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd out=$@ -r layout/purif_opamp.py
 
 layout: build/gds/purif_opamp.gds
+
+# Magic's per-finger extraction with its parallel fingers merged, which every
+# bench simulates
+build/merged/purif_opamp.spice: build/gds/purif_opamp.gds layout/merge_fingers.py layout/fingers.toml
+	$(SIGNOFF) extract layout/fingers.toml purif_opamp
+	$(PYTHON) layout/merge_fingers.py build/extracted/purif_opamp.spice $@
+
+extraction: build/merged/purif_opamp.spice
 
 doc/opamp_layout.png: build/gds/purif_opamp.gds layout/snapshot.py
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r layout/snapshot.py
@@ -84,11 +92,11 @@ psr-paths: setup cells
 
 # Shortest bench of each block at the range crossings, two runs at a time
 .PHONY: crossings
-crossings: setup cells layout
+crossings: setup cells layout extraction
 	$(PYTHON) tools/crossings.py
 
 # Plots for the README from the last fm_ring and am_ring runs at tt
-plots: setup cells layout
+plots: setup cells layout extraction
 	$(SIGNOFF) sim $(CONFIG) fm_ring --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) am_ring --corner tt --samples 0
 	$(PYTHON) tools/plots.py build/signoff/purif.sim.fm_ring/spec/fm_ring/tt/ring.dat \
@@ -97,7 +105,7 @@ plots: setup cells layout
 # The model bench at the four corners, four runs at a time, then the records
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold
 
-model-records: setup cells layout
+model-records: setup cells layout extraction
 	@for corner in $(MODEL_CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 \
 	        --out build/model_$$corner > build/model_$$corner.log 2>&1 & \
