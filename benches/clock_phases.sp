@@ -15,6 +15,19 @@ vsw    swsrc  0      {vdd}
 xrsw   swsrc  vddsw  0      rppd     w=5u  l=7.6u
 csw    vddsw  0      200p
 .ic v(vddsw)={vdd-0.15}
+
+* Start state, clock low: phase 2 on, phase 1 off. Without these nodesets
+* the operating point at the cold corners failed gmin and source stepping
+* and came only from ngspice's transient fallback.
+.nodeset v(xclock.clkb)={vdd-0.15}  v(xclock.clkd)=0         v(xclock.stack1)=0
++        v(xclock.nand1)={vdd-0.15} v(xclock.early1p)={vdd-0.15} v(xclock.early1n)=0
++        v(xclock.delay1)=0         v(xclock.delay1r)=0         v(xclock.late1)={vdd-0.15}
++        v(xclock.late1p)={vdd-0.15} v(xclock.late1n)=0         v(xclock.load1)=0
++        v(xclock.nand2)=0          v(xclock.early2p)=0         v(xclock.early2n)={vdd-0.15}
++        v(xclock.delay2)={vdd-0.15} v(xclock.delay2r)={vdd-0.15} v(xclock.late2)=0
++        v(xclock.late2p)=0         v(xclock.late2n)={vdd-0.15} v(xclock.load2)={vdd-0.15}
++        v(p1)=0   v(p1b)={vdd-0.15}  v(p1e)=0   v(p1eb)={vdd-0.15}
++        v(p2)={vdd-0.15}  v(p2b)=0   v(p2e)={vdd-0.15}  v(p2eb)=0
 vmid   midsrc 0      {vdd/2}
 rmid   midsrc mid    100
 cmid   mid    0      10p
