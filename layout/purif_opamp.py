@@ -75,7 +75,7 @@ ROWS = [
          tracks=["v1", "rz1"], rails=["vzg1", "rz1"]),
     dict(name="load2", kind="nmos", tie="vss", gap=WELL_GAP,
          legend={"A": "xload2_d", "B": "xload2_o", "Z": "xzr2", "G": "xzg2", "R": "xrz2"},
-         fingers="ABBA | - Z - | - G - | - RRRR -",
+         fingers="- ABBA - | - Z - | - G - | - RRRR -",
          tracks=["vss", "d2", "v2", "vx2", "vzg2", "rz2"],
          rails=["d2", "vx2", "vss", "vzg2", "rz2"]),
     dict(name="out_n", kind="nmos", tie="vss",
