@@ -445,9 +445,9 @@ block_x1 = min(p["x1"] for p in placed.values())
 block_x2 = max(p["x2"] for p in placed.values())
 
 
-def metal4_line(net, y, x_end, height=0.4):
-    """Metal4 from the net's first trunk to x_end, with the Via3 on the trunk."""
-    xt = TRUNKS[net][0][0]
+def metal4_line(net, y, x_end, height=0.4, trunk=0):
+    """Metal4 from one of the net's trunks to x_end, with the Via3 on the trunk."""
+    xt = TRUNKS[net][trunk][0]
     taps.setdefault(net, []).append((xt, y, "via3"))
     box("metal4", min(xt, x_end) - PAD / 2, y - height / 2, max(xt, x_end) + PAD / 2, y + height / 2)
 
@@ -461,7 +461,8 @@ def metal4_line(net, y, x_end, height=0.4):
 RES_X = block_x2 + 3.4  # resistor centre line
 CAP_X = RES_X + 2.6     # MIM left edge
 TAB_HEIGHT = 1.64       # TM1.a
-CAP_SPACE = 2.0         # MIM to MIM
+TOP_INSET = 0.55        # cmim's TopMetal1 inside the MIM edge
+CAP_SPACE = 1.9         # MIM to MIM, bottom plates 0.7 um apart
 
 
 def via_stack(x, y):
@@ -470,8 +471,8 @@ def via_stack(x, y):
     via3(x, y)
 
 
-def miller(res, cap, y_low):
-    """Resistor from y_low upward, capacitor centred on its upper end."""
+def miller(res, cap, y_low, y_cap=None):
+    """Resistor from y_low upward, capacitor from y_cap or centred on its upper end."""
     _, res_w, res_l, _, (res_net, mid_net) = DEVICES[res]
     _, cap_w, cap_l, _, (top_net, bottom_net) = DEVICES[cap]
     if top_net != mid_net:
@@ -487,23 +488,34 @@ def miller(res, cap, y_low):
     square("topvia1", RES_X, y_tab, 0.42)
     box("topmetal1", RES_X - 0.7, y_tab - TAB_HEIGHT / 2, CAP_X + 1.0, y_tab + TAB_HEIGHT / 2)
 
-    y_cap = y_tab - cap_l / 2
+    if y_cap is None:
+        y_cap = y_tab - cap_l / 2
+    low, high = y_tab - TAB_HEIGHT / 2, y_tab + TAB_HEIGHT / 2
+    if low < y_cap + TOP_INSET or high > y_cap + cap_l - TOP_INSET:
+        raise ValueError(f"{cap}: top-plate tab of {res} off the top plate")
     pcell("cmim", CAP_X, y_cap, w=um(cap_w), l=um(cap_l))
     return y_cap, y_cap + cap_l
 
 
-# Loop 2 level with its rz2 track, loop 1 above it
-cap2_bottom, cap2_top = miller("xrm2", "xcm2", placed["load2"]["tracks"]["rz2"][0])
-y_low1 = cap2_top + CAP_SPACE + DEVICES["xcm1"][2] / 2 - DEVICES["xrm1"][2] - 0.56
-cap1_bottom, cap1_top = miller("xrm1", "xcm1", y_low1)
+# Loop 1 beside xrz1 and level with its rz1 track, its bottom plate on the
+# foot of the block. Loop 2 above it, level with its rz2 track.
+cap1_bottom, cap1_top = miller("xrm1", "xcm1", placed["zero1"]["tracks"]["rz1"][0],
+                               y_cap=placed["zero1"]["bottom"] + 0.6)
+cap2_bottom, cap2_top = miller("xrm2", "xcm2", placed["load2"]["tracks"]["rz2"][0],
+                               y_cap=cap1_top + CAP_SPACE)
 
 # Bottom plates join on Metal4 along their left margin
-for y in [cap2_bottom + 0.3 + 0.6 * k for k in range(int((cap1_top - cap2_bottom) / 0.6))]:
-    if y < cap2_top + 0.3 or y > cap1_bottom - 0.3:
+for y in [cap1_bottom + 0.3 + 0.6 * k for k in range(int((cap2_top - cap1_bottom) / 0.6))]:
+    if y < cap1_top + 0.3 or y > cap2_bottom - 0.3:
         square("via4", CAP_X - 0.3, y, VIA)
-box("metal4", CAP_X - 0.55, cap2_bottom, CAP_X - 0.05, cap1_top)
-box("metal5", CAP_X - 0.6, cap2_top, CAP_X, cap1_bottom)
-metal4_line("out", (cap2_top + y_low1) / 2, CAP_X - 0.3, height=1.0)
+box("metal4", CAP_X - 0.55, cap1_bottom, CAP_X - 0.05, cap2_top)
+box("metal5", CAP_X - 0.6, cap1_top, CAP_X, cap2_bottom)
+
+# Out reaches the plates from its right trunk at the height of the out_n track
+y_out = placed["out_n"]["tracks"]["out"][0]
+if not cap2_bottom + 0.5 <= y_out <= cap2_top - 0.5:
+    raise ValueError("out_n track beside no bottom plate")
+metal4_line("out", y_out, CAP_X - 0.3, height=1.0, trunk=1)
 
 # -----------------------------------------------------------------------------
 # Trunks
