@@ -56,7 +56,7 @@ PORTS = ["inp", "inn", "out", "ibias", "vdda", "vss"]
 # net of the strip beside it. '|' breaks the diffusion, so each segment is one
 # PCell with fingers of one size. Tracks and rails list the Metal2 lines over
 # the fingers and the gate rails below them, nearest first. A row beside the
-# one before shares its band.
+# one before shares its band. Widths override TRACK_WIDTH for a row's tracks.
 WELL_GAP   = 3.4   # below a band of another well or kind (NW.b1, NBL.d, NBL.e)
 BESIDE_GAP = 4.0   # between rows of one band
 
@@ -81,7 +81,7 @@ ROWS = [
     dict(name="out_n", kind="nmos", tie="vss",
          legend={"O": "xout_n"},
          fingers="- OOOOOOOOOOOOOOOO OOOOOOOOOOOOOOOO -",
-         tracks=["vss", "out"], rails=["v2", "vss"]),
+         tracks=["vss", "out"], rails=["v2", "vss"], widths={"vss": 1.4, "out": 1.4}),
     dict(name="tail", kind="nmos", tie="vss",
          legend={"T": "xtail1", "B": "xbias_n", "R": "xrep_n"},
          fingers="- TTTTTTT BB RR TTTTTTTT -",
@@ -111,12 +111,14 @@ ROWS = [
 # -----------------------------------------------------------------------------
 # Vertical trunks on Metal3
 # -----------------------------------------------------------------------------
-# A trunk with a list of rows serves only those rows' bands.
+# A trunk with a list of rows serves only those rows' bands. The out trunks
+# stand outside the tail and input pair at either end of the output rows, so
+# each half of an output track runs to its own trunk.
 #   net        x centre  width
 TRUNKS = {
-    "vss":    [(1.0,   1.2), (27.0,  1.2)],
-    "vdda":   [(2.8,   1.2), (25.2,  1.2)],
-    "out":    [(19.2,  1.0), (21.0,  1.0)],
+    "vss":    [(1.0,   1.6), (27.4,  1.6)],
+    "vdda":   [(3.0,   1.6), (25.2,  1.6)],
+    "out":    [(-1.8,  1.6), (31.1,  1.6)],
     "v1":     [(5.0,   0.4), (30.0,  0.4, ["zero1"])],
     "v2":     [(5.8,   0.4)],
     "d2":     [(6.6,   0.4)],
@@ -151,6 +153,8 @@ LAYERS = {
 }
 
 VIA = 0.19            # Via1 to Via4
+VIA_PITCH = 0.41      # V1.b and Vn.b
+VIA_END = 0.05        # V1.c1 and Vn.c1
 CONT = 0.16
 RAIL_HEIGHT = 0.26
 RAIL_PITCH = 0.46
@@ -159,6 +163,21 @@ PAD = 0.40            # Metal2 and Metal3 landing pads
 TRACK_SPACE = 0.30
 TRACK_START = 0.30    # Activ edge to the first track's edge
 SEGMENT_GAP = 1.2     # Activ to Activ between segments of a row
+
+# -----------------------------------------------------------------------------
+# Current density
+# -----------------------------------------------------------------------------
+# SG13G2 Process Specification Rev. 1.2, section 2.15 (11 years at 105 C). The
+# core is held to these at 85 C, where they are on the safe side. Each output
+# track, crossing and trunk must carry its whole current alone, as if the
+# trunk at the other end were missing.
+METAL_MA_PER_UM = 2.0   # Metal2 to Metal5 wider than 0.3 um
+VIA_MA          = 0.4   # one Via1 to Via4 cut
+STAGE_MA        = 2.2   # output stage in FM, 2.18 mA at ff_cold (operating point)
+CORE_MA         = 2.9   # whole core in FM, 2.84 mA at ff_cold (opamp_ac iq_fm_ma)
+
+# Output rows and the share of the stage current that each carries
+ROW_CURRENT = {"out_n": STAGE_MA, "out_p1": STAGE_MA / 2, "out_p2": STAGE_MA / 2}
 
 ly = db.Layout()
 ly.technology_name = "sg13g2"
@@ -206,6 +225,33 @@ def via_up(level, x, y):
     square(f"metal{level}", x, y, PAD)
     square(f"via{level}", x, y, VIA)
     square(f"metal{level + 1}", x, y, PAD)
+
+
+def cut_count(span):
+    """Cuts that fit in a line of this width at the endcap enclosure."""
+    return max(1, int((span - VIA - 2 * VIA_END) / VIA_PITCH + 1e-6) + 1)
+
+
+def cut_offsets(count):
+    return [(k - (count - 1) / 2) * VIA_PITCH for k in range(count)]
+
+
+def via_array(level, x, y, width, height):
+    """Array of Via(level) cuts filling a width by height crossing, or one cut on pads."""
+    columns, rows = cut_count(width), cut_count(height)
+    if columns == 1 and rows == 1:
+        via_up(level, x, y)
+        return 1
+
+    # An array over 3 by 3 would need the wider Vn.b1 space
+    if columns > 3 and rows > 3:
+        rows = 3
+    box(f"metal{level}", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    box(f"metal{level + 1}", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    for dx in cut_offsets(columns):
+        for dy in cut_offsets(rows):
+            square(f"via{level}", x + dx, y + dy, VIA)
+    return columns * rows
 
 
 def via2(x, y):
@@ -325,10 +371,16 @@ def draw_strips(row, strips, tracks):
         if strip["net"] not in tracks:
             raise ValueError(f"row {row['name']}: no track for strip net {strip['net']}")
         yc, width = tracks[strip["net"]]
-        count = max(1, int((width - 0.05) / 0.41))
-        ys = [yc + (k - (count - 1) / 2) * 0.41 for k in range(count)]
-        for y in ys:
-            via1(strip["x"], y, m2=0.3)
+        ys = [yc + dy for dy in cut_offsets(cut_count(width))]
+        if len(ys) == 1:
+            via1(strip["x"], yc, m2=0.3)
+        else:
+            # One Metal1 bar under the column, kept under 0.3 um wide (M1.e)
+            box("metal1", strip["x"] - 0.13, min(ys) - VIA / 2 - VIA_END,
+                strip["x"] + 0.13, max(ys) + VIA / 2 + VIA_END)
+            for y in ys:
+                square("via1", strip["x"], y, VIA)
+                square("metal2", strip["x"], y, 0.3)
         if max(ys) + 0.155 > strip["top"]:
             box("metal1", strip["x"] - 0.08, strip["top"] - 0.1, strip["x"] + 0.08, max(ys) + 0.155)
         low, high = spans.get(strip["net"], (strip["x"], strip["x"]))
@@ -355,26 +407,26 @@ for row in ROWS:
     else:
         bands.append(dict(rows=[row]))
 
-taps = {}  # net -> [(trunk x, y, via)] where the trunk meets a Metal2 or Metal4 line
+taps = {}  # net -> [(trunk x, y, via, line height)] where a trunk meets a line
 placed = {}
 counts = {}
 y_cursor = 0.0
 
 
 def trunks_of(net, rows):
-    """Trunk x positions of a net that serve any of these rows."""
-    return [trunk[0] for trunk in TRUNKS.get(net, [])
+    """Trunk x positions and widths of a net that serve any of these rows."""
+    return [trunk[:2] for trunk in TRUNKS.get(net, [])
             if len(trunk) == 2 or any(row["name"] in trunk[2] for row in rows)]
 
 
 def line(metal, net, y, height, spans, rows, reach=True):
-    """Horizontal line of a net over its spans, out to its trunks when reach is set."""
+    """Horizontal line of a net over its spans, across its trunks when reach is set."""
     xs = [x for span in spans for x in span]
     trunks = trunks_of(net, rows) if reach else []
-    x1 = min(xs + [xt - PAD / 2 for xt in trunks])
-    x2 = max(xs + [xt + PAD / 2 for xt in trunks])
+    x1 = min(xs + [xt - width / 2 for xt, width in trunks])
+    x2 = max(xs + [xt + width / 2 for xt, width in trunks])
     box(metal, x1, y - height / 2, x2, y + height / 2)
-    return trunks
+    return [xt for xt, _ in trunks]
 
 
 for index, band in enumerate(bands):
@@ -387,7 +439,8 @@ for index, band in enumerate(bands):
     rails = {net: y_activ - RAIL_FIRST - k * RAIL_PITCH for k, net in enumerate(rail_nets)}
     tracks, y = {}, y_activ + TRACK_START
     for net in track_nets:
-        width = TRACK_WIDTH.get(net, SIGNAL_WIDTH)
+        width = max(row.get("widths", {}).get(net, TRACK_WIDTH.get(net, SIGNAL_WIDTH))
+                    for row in rows)
         tracks[net] = (y + width / 2, width)
         y += width + TRACK_SPACE
     y_tracks = y - TRACK_SPACE
@@ -412,10 +465,10 @@ for index, band in enumerate(bands):
     for net, y in rails.items():
         for xt in line("metal1", net, y, RAIL_HEIGHT, rail_spans[net], rows):
             via1(xt, y, m1=0.32, m1_height=RAIL_HEIGHT)
-            taps.setdefault(net, []).append((xt, y, "via2"))
+            taps.setdefault(net, []).append((xt, y, "via2", None))
     for net, (y, width) in tracks.items():
         for xt in line("metal2", net, y, width, track_spans[net], rows):
-            taps.setdefault(net, []).append((xt, y, "via2"))
+            taps.setdefault(net, []).append((xt, y, "via2", width))
 
     # Ties above the band. In a shared band a tie's line stays over its own
     # row, which must then carry a trunk of the tie net.
@@ -428,11 +481,11 @@ for index, band in enumerate(bands):
             via1(x, y, m1=0.31, m2=0.6)
         trunks = line("metal2", row["tie"], y, 0.6, [(p["x1"], p["x2"])], rows, len(rows) == 1)
         if len(rows) > 1:
-            trunks = [xt for xt in trunks_of(row["tie"], rows) if p["x1"] <= xt <= p["x2"]]
+            trunks = [xt for xt, _ in trunks_of(row["tie"], rows) if p["x1"] <= xt <= p["x2"]]
             if not trunks:
                 raise ValueError(f"row {row['name']}: no {row['tie']} trunk over the row")
         for xt in trunks:
-            taps.setdefault(row["tie"], []).append((xt, y, "via2"))
+            taps.setdefault(row["tie"], []).append((xt, y, "via2", None))
         p["tie"] = (row["tie"], y)
         p["top"] = y_tie + 1.0
     y_cursor = y_tie + 1.0
@@ -447,9 +500,10 @@ block_x2 = max(p["x2"] for p in placed.values())
 
 def metal4_line(net, y, x_end, height=0.4, trunk=0):
     """Metal4 from one of the net's trunks to x_end, with the Via3 on the trunk."""
-    xt = TRUNKS[net][trunk][0]
-    taps.setdefault(net, []).append((xt, y, "via3"))
-    box("metal4", min(xt, x_end) - PAD / 2, y - height / 2, max(xt, x_end) + PAD / 2, y + height / 2)
+    xt, width = TRUNKS[net][trunk][:2]
+    taps.setdefault(net, []).append((xt, y, "via3", height))
+    box("metal4", min(xt - width / 2, x_end - PAD / 2), y - height / 2,
+        max(xt + width / 2, x_end + PAD / 2), y + height / 2)
 
 
 # -----------------------------------------------------------------------------
@@ -520,15 +574,49 @@ metal4_line("out", y_out, CAP_X - 0.3, height=1.0, trunk=1)
 # -----------------------------------------------------------------------------
 # Trunks
 # -----------------------------------------------------------------------------
+# A wide line meets its trunk through an array of cuts over the whole crossing.
+# A rail or tie carries no current and keeps one cut.
+cuts = {}  # (net, trunk x, y, via) -> cut count
 for net, points in taps.items():
     for xt, width, *_ in TRUNKS[net]:
-        ys = [y for x, y, _ in points if x == xt]
-        if not ys:
+        reach = [(y, max(PAD, height or PAD) / 2) for x, y, _, height in points if x == xt]
+        if not reach:
             continue
-        box("metal3", xt - width / 2, min(ys) - PAD / 2, xt + width / 2, max(ys) + PAD / 2)
-        for x, y, via in points:
-            if x == xt:
-                (via2 if via == "via2" else via3)(xt, y)
+        box("metal3", xt - width / 2, min(y - half for y, half in reach),
+            xt + width / 2, max(y + half for y, half in reach))
+        for x, y, via, height in points:
+            if x != xt:
+                continue
+            level = int(via[-1])
+            if height is None:
+                via_up(level, xt, y)
+                cuts[net, xt, y, via] = 1
+            else:
+                cuts[net, xt, y, via] = via_array(level, xt, y, width, height)
+
+# Out trunks clear of the tail and the input pair
+for xt, width, *_ in TRUNKS["out"]:
+    for name in ("tail", "pair"):
+        p = placed[name]
+        if xt + width / 2 > p["x1"] - 1.0 and xt - width / 2 < p["x2"] + 1.0:
+            raise ValueError(f"out trunk at x {xt} runs over row {name}")
+
+# -----------------------------------------------------------------------------
+# Output stage current
+# -----------------------------------------------------------------------------
+for name, current in ROW_CURRENT.items():
+    p = placed[name]
+    for net in ("out", "vss" if p["row"]["kind"] == "nmos" else "vdda"):
+        y, width = p["tracks"][net]
+        if width * METAL_MA_PER_UM < current:
+            raise ValueError(f"row {name}: {net} track too narrow for {current} mA")
+        for xt, _ in trunks_of(net, [p["row"]]):
+            if cuts[net, xt, y, "via2"] * VIA_MA < current:
+                raise ValueError(f"row {name}: too few {net} Via2 cuts at x {xt}")
+for net, current in (("out", STAGE_MA), ("vss", CORE_MA), ("vdda", CORE_MA)):
+    for xt, width, *_ in TRUNKS[net]:
+        if width * METAL_MA_PER_UM < current:
+            raise ValueError(f"{net} trunk at x {xt} too narrow for {current} mA")
 
 # -----------------------------------------------------------------------------
 # Wells and thick oxide
@@ -560,7 +648,7 @@ for well in wells:
 # On the Metal2 pad of the first trunk's lowest Via2
 for net in PORTS:
     xt = TRUNKS[net][0][0]
-    y = min(y for x, y, via in taps[net] if x == xt and via == "via2")
+    y = min(y for x, y, via, _ in taps[net] if x == xt and via == "via2")
     top.shapes(layer["label"]).insert(db.DText(net, db.DTrans(xt, y)))
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
