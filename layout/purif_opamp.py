@@ -645,10 +645,13 @@ for well in wells:
 # -----------------------------------------------------------------------------
 # Port labels
 # -----------------------------------------------------------------------------
-# On the Metal2 pad of the first trunk's lowest Via2
+# On the Metal2 of the first trunk's widest Via2 crossing, the lowest of equals.
+# A supply landed there meets a full via array and not a rail's single cut.
 for net in PORTS:
     xt = TRUNKS[net][0][0]
-    y = min(y for x, y, via, _ in taps[net] if x == xt and via == "via2")
+    crossings = [(-(height or 0), y) for x, y, via, height in taps[net]
+                 if x == xt and via == "via2"]
+    y = min(crossings)[1]
     top.shapes(layer["label"]).insert(db.DText(net, db.DTrans(xt, y)))
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
