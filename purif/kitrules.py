@@ -58,8 +58,8 @@ class TieReach:
 @dataclass
 class WideSpacing:
     violations: dict = field(default_factory=dict)  # layer name to count
-    margin_um:  float = MARGIN_REACH  # smallest space minus required, capped
-    pairs:      int = 0               # facing pairs within the margin reach
+    margin_um:  float = MARGIN_REACH  # smallest space minus required
+    pairs:      int = 0               # facing gaps within the margin reach
 
     @property
     def total(self):
@@ -159,26 +159,26 @@ def measure_tie_reach(path, top):
 # Wide-metal spacing
 # -----------------------------------------------------------------------------
 def facing_pairs(metal, width, run, distance):
-    """Facing edge pairs closer than distance, with one side on a wide part, over a run."""
+    """Facing edge pairs closer than distance between the metal and its wide parts, over a run."""
     half = width // 2
     wide = metal.sized(-half).sized(half)
-    rest = metal - wide
-    metrics = db.Metrics.Euclidian
-    pairs = wide.space_check(distance, False, metrics, None, run + 1, None)
 
-    # Narrow parts of the same polygon abut the wide part, so zero distance is
-    # left out to avoid flagging every junction.
-    pairs += wide.separation_check(rest, distance, False, metrics, None, run + 1, None,
-                                   True, db.Region.NoOppositeFilter, db.Region.NoRectFilter,
-                                   False, db.Region.IgnoreProperties,
-                                   db.Region.NeverIncludeZeroDistance)
-    return pairs
+    # The wide parts face the whole merged metal, as in the kit's deck, so
+    # that a landing pad does not cut a line's run. The check is unshielded,
+    # because the coincident edges of a wide part and its metal would shield
+    # two wide lines from each other and a polygon from itself (the kit's
+    # deck misses both). Zero distance is left out to avoid flagging the
+    # junction of a wide and a narrow part of one polygon.
+    return metal.separation_check(wide, distance, False, db.Metrics.Euclidian, None, run + 1, None,
+                                  False, db.Region.NoOppositeFilter, db.Region.NoRectFilter,
+                                  False, db.Region.IgnoreProperties,
+                                  db.Region.NeverIncludeZeroDistance)
 
 
 def wide_spacing(layout, cell):
     dbu = layout.dbu
     result = WideSpacing()
-    markers = {}
+    markers, seen = {}, {}
     for name, source, width, run, space in WIDE_RULES:
         metal = shapes(layout, cell, source)
         required = round(space / dbu)
@@ -186,15 +186,20 @@ def wide_spacing(layout, cell):
                              required + round(MARGIN_REACH / dbu))
 
         errors = markers.setdefault(name, db.Region())
+        found = seen.setdefault(name, db.Region())
         for pair in pairs.each():
-            result.pairs += 1
             result.margin_um = min(result.margin_um, (pair.distance() - required) * dbu)
+            found.insert(pair.polygon(1))
             if pair.distance() < required:
                 errors.insert(pair.polygon(1))
 
-    # One gap can break both rules of a layer, or be seen from both sides
+    # One gap is seen from both sides and can break both rules of a layer
     for name, errors in markers.items():
         result.violations[name] = errors.merged().count()
+        result.pairs += seen[name].merged().count()
+    if result.pairs == 0:
+        raise KitRuleError(f"cell {cell.name}: no wide line faces other metal within "
+                           f"{MARGIN_REACH:g} um of its rule over its run, so nothing was measured")
     return result
 
 

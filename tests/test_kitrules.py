@@ -1,16 +1,24 @@
 # =============================================================================
 # test_kitrules.py  Tie reach and wide-metal spacing on drawn layouts
 # =============================================================================
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 
-from purif.kitrules import KitRuleError, MARGIN_REACH, measure_tie_reach, measure_wide_spacing
+from purif.kitrules import KitRuleError, measure_tie_reach, measure_wide_spacing
 
 # Layer numbers typed out again, so that a swapped layer in the module shows
 ACTIV       = (1, 0)
 NSD_BLOCK   = (7, 21)
 METAL1      = (8, 0)
 METAL2      = (10, 0)
+METAL3      = (30, 0)
 PSD         = (14, 0)
 NWELL       = (31, 0)
 PWELL_BLOCK = (46, 21)
@@ -53,6 +61,26 @@ def pair(layer, width, space, run=LENGTH, other=None):
 
 def shifted(shapes, dx=0.0, dy=0.0):
     return [(layer, x1 + dx, y1 + dy, x2 + dx, y2 + dy) for layer, x1, y1, x2, y2 in shapes]
+
+
+def reference():
+    """A Metal3 pair with 0.26 um of margin far from the rest, so that one gap is always measured."""
+    return shifted(pair(METAL3, 0.5, 0.5), dy=-50)
+
+
+def padded(layer, width, space, pads, run=LENGTH, pitch=1.0, offset=0.0):
+    """A line width wide, and above it a 0.3 um line carrying 0.4 um pads on its far side."""
+    shapes = [(layer, 0, 0, run, width), (layer, 0, width + space, run, width + space + 0.3)]
+    for k in range(pads):
+        x = pitch * (k + 0.5)
+        y = width + space + offset
+        shapes.append((layer, x - 0.2, y, x + 0.2, y + 0.4))
+    return shapes
+
+
+def mirrored(shapes):
+    """Upside down about y = 0."""
+    return [(layer, x1, -y2, x2, -y1) for layer, x1, y1, x2, y2 in shapes]
 
 
 # -----------------------------------------------------------------------------
@@ -136,23 +164,66 @@ def test_metal1_wide_beside_narrow(tmp_path):
 
 @pytest.mark.parametrize("width", [0.28, 0.30])
 def test_metal1_narrow_does_not_count(tmp_path, width):
-    spacing = measure_wide_spacing(draw(tmp_path, pair(METAL1, width, 0.2)), TOP)
+    spacing = measure_wide_spacing(draw(tmp_path, pair(METAL1, width, 0.2) + reference()), TOP)
     assert spacing.total == 0
-    assert spacing.pairs == 0
-    assert spacing.margin_um == MARGIN_REACH
+    assert spacing.pairs == 1
+    assert spacing.margin_um == pytest.approx(0.26, abs=1e-6)
 
 
 @pytest.mark.parametrize("run, count", [(0.9, 0), (1.0, 0), (1.2, 1)])
 def test_metal1_short_run_does_not_count(tmp_path, run, count):
-    spacing = measure_wide_spacing(draw(tmp_path, pair(METAL1, 0.5, 0.2, run=run)), TOP)
+    spacing = measure_wide_spacing(draw(tmp_path, pair(METAL1, 0.5, 0.2, run=run) + reference()), TOP)
     assert spacing.total == count
+    assert spacing.pairs == 1 + count
 
 
 def test_metal1_offset_run(tmp_path):
     # Lines 5 um long that overlap by 0.8 um along x
     lines = pair(METAL1, 0.5, 0.2)
-    path = draw(tmp_path, [lines[0], shifted([lines[1]], dx=4.2)[0]])
-    assert measure_wide_spacing(path, TOP).total == 0
+    path = draw(tmp_path, [lines[0], shifted([lines[1]], dx=4.2)[0]] + reference())
+    spacing = measure_wide_spacing(path, TOP)
+    assert (spacing.total, spacing.pairs) == (0, 1)
+
+
+@pytest.mark.parametrize("flip", [False, True], ids=["pads_above", "pads_below"])
+@pytest.mark.parametrize("layer, space, count", [(METAL1, 0.20, 1), (METAL2, 0.22, 1), (METAL2, 0.25, 0)])
+def test_padded_line(tmp_path, flip, layer, space, count):
+    # Pads every 1 um leave 0.6 um of bare line between them, shorter than
+    # the 1 um run, so the run counts only on the merged line.
+    shapes = padded(layer, 0.8, space, pads=5)
+    spacing = measure_wide_spacing(draw(tmp_path, mirrored(shapes) if flip else shapes), TOP)
+    name = "Metal1" if layer == METAL1 else "Metal2"
+    required = 0.22 if layer == METAL1 else 0.24
+    assert spacing.violations[name] == count
+    assert spacing.total == count
+    assert spacing.pairs == 1
+    assert spacing.margin_um == pytest.approx(space - required, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", ["padded_first", "plain_first"])
+def test_padded_line_sets_the_margin(tmp_path, order):
+    groups = [padded(METAL2, 0.8, 0.22, pads=5), shifted(pair(METAL2, 0.8, 0.30), dy=10)]
+    if order == "plain_first":
+        groups.reverse()
+    spacing = measure_wide_spacing(draw(tmp_path, sum(groups, [])), TOP)
+    assert spacing.violations["Metal2"] == 1
+    assert spacing.pairs == 2
+    assert spacing.margin_um == pytest.approx(-0.02, abs=1e-6)
+
+
+def test_narrow_line_of_one_polygon(tmp_path):
+    # A 0.3 um line joined to a 0.8 um line at one end, 0.22 um beside it
+    shapes = pair(METAL2, 0.8, 0.22, other=0.3) + [(METAL2, 4.5, 0, 5, 1.32)]
+    spacing = measure_wide_spacing(draw(tmp_path, shapes), TOP)
+    assert spacing.violations["Metal2"] == 1
+    assert spacing.margin_um == pytest.approx(-0.02, abs=1e-6)
+
+
+def test_nothing_measured_fails(tmp_path):
+    # Only narrow lines and a wide line with nothing near it
+    shapes = pair(METAL2, 0.3, 0.22) + [(METAL2, 0, 20, 5, 25)]
+    with pytest.raises(KitRuleError, match="nothing was measured"):
+        measure_wide_spacing(draw(tmp_path, shapes), TOP)
 
 
 @pytest.mark.parametrize("layer", UPPER_METAL)
@@ -188,14 +259,14 @@ def test_ten_micron_rule_needs_width(tmp_path):
     assert spacing.margin_um == pytest.approx(0.26, abs=1e-6)
 
 
-@pytest.mark.parametrize("width, space, run, count", [
-    (6, 4.9, 60, 1), (6, 5.1, 60, 0), (6, 4.9, 40, 0), (4, 4.9, 60, 0)])
-def test_topmetal2(tmp_path, width, space, run, count):
-    spacing = measure_wide_spacing(draw(tmp_path, pair(TOPMETAL2, width, space, run=run)), TOP)
+@pytest.mark.parametrize("width, space, run, count, margin", [
+    (6, 4.9, 60, 1, -0.1), (6, 5.1, 60, 0, 0.1), (6, 4.9, 40, 0, 0.26), (4, 4.9, 60, 0, 0.26)])
+def test_topmetal2(tmp_path, width, space, run, count, margin):
+    shapes = pair(TOPMETAL2, width, space, run=run) + reference()
+    spacing = measure_wide_spacing(draw(tmp_path, shapes), TOP)
     assert spacing.violations["TopMetal2"] == count
     assert spacing.total == count
-    if count:
-        assert spacing.margin_um == pytest.approx(-0.1, abs=1e-6)
+    assert spacing.margin_um == pytest.approx(margin, abs=1e-6)
 
 
 def test_gap_on_both_rules_counts_once(tmp_path):
@@ -214,6 +285,116 @@ def test_smallest_margin(tmp_path, order):
     assert spacing.total == 0
     assert spacing.pairs == 3
     assert spacing.margin_um == pytest.approx(0.02, abs=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Against the kit's deck
+# -----------------------------------------------------------------------------
+# Each case is a cell of one layout, which the kit's KLayout deck checks in one
+# run on one thread. The counts are ours and the deck's. The deck faces the
+# wide parts against the metal with shielding, so it misses two wide lines and
+# a line of the wide line's own polygon.
+DECK_CASES = {
+    # name                   shapes                                              ours  kit
+    "metal1_wide_021":       (pair(METAL1, 0.5, 0.21),                              1,   0),
+    "metal1_narrow_020":     (pair(METAL1, 0.5, 0.20, other=0.2),                   1,   1),
+    "metal1_narrow_022":     (pair(METAL1, 0.5, 0.22, other=0.2),                   0,   0),
+    "metal1_thin_030":       (pair(METAL1, 0.30, 0.20),                             0,   0),
+    "metal1_run_100":        (pair(METAL1, 0.5, 0.20, run=1.0, other=0.2),          0,   0),
+    "metal1_run_120":        (pair(METAL1, 0.5, 0.20, run=1.2, other=0.2),          1,   1),
+    "metal2_padded_022":     (padded(METAL2, 0.8, 0.22, pads=5),                    1,   1),
+    "metal2_padded_025":     (padded(METAL2, 0.8, 0.25, pads=5),                    0,   0),
+    "metal2_padded_below":   (mirrored(padded(METAL2, 0.8, 0.22, pads=5)),          1,   1),
+    "metal2_wide_023":       (pair(METAL2, 0.8, 0.23),                              1,   0),
+    "metal2_one_polygon":    (pair(METAL2, 0.8, 0.22, other=0.3)
+                              + [(METAL2, 4.5, 0, 5, 1.32)],                        1,   0),
+    "metal3_narrow_023":     (pair(METAL3, 0.5, 0.23, other=0.3),                   1,   1),
+    "metal4_ten_059":        (pair(UPPER_METAL["Metal4"], 12, 0.59, run=12,
+                                   other=0.3),                                      1,   1),
+    "metal5_ten_run_9":      (pair(UPPER_METAL["Metal5"], 12, 0.59, run=9,
+                                   other=0.3),                                      0,   0),
+    "topmetal2_49":          (pair(TOPMETAL2, 6, 4.9, run=60, other=3),             1,   1),
+    "topmetal2_run_40":      (pair(TOPMETAL2, 6, 4.9, run=40, other=3),             0,   0),
+}
+DECK_RULE = re.compile(r"(M[1-5]|TM2)\.(e|f|bR)")
+DECK_LAYER = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5",
+              "TM2": "TopMetal2"}
+DECK_PITCH = 100.0  # um between cases
+
+
+def kit_deck():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit's deck cannot run"
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    assert path.is_file(), f"{path}: the kit's DRC runner is missing"
+    return path
+
+
+@pytest.fixture(scope="module")
+def deck_counts(tmp_path_factory):
+    """Merged markers of the kit's wide-metal rules, by case and layer."""
+    folder = tmp_path_factory.mktemp("deck")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(TOP)
+    for index, (name, (shapes, _, _)) in enumerate(DECK_CASES.items()):
+        cell = layout.create_cell(name)
+        for layer, *box in shapes:
+            cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, index * DECK_PITCH)))
+    path = folder / "cases.gds"
+    layout.write(str(path))
+
+    run = folder / "drc"
+    command = [sys.executable, str(kit_deck()), f"--path={path}", f"--topcell={TOP}",
+               "--table=metal1", "--table=metaln", "--table=topmetal2", "--mp=1",
+               "--density_thr=1", "--no_density", "--no_feol", f"--run_dir={run}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    reports = sorted(run.glob("*.lyrdb"))
+    assert len(reports) == 1, f"the kit's deck wrote no report:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
+
+    # The deck runs hierarchically and reports each marker in its case's cell
+    report = rdb.ReportDatabase("deck")
+    report.load(str(reports[0]))
+    markers = {}
+    for category in report.each_category():
+        match = DECK_RULE.fullmatch(category.name())
+        if not match:
+            continue
+        for item in report.each_item_per_category(category.rdb_id()):
+            case = report.cell_by_id(item.cell_id()).name()
+            assert case in DECK_CASES, f"{category.name()}: marker in cell {case}"
+            for value in item.each_value():
+                assert value.is_edge_pair(), f"{category.name()}: marker is no edge pair"
+                pair = value.edge_pair().to_itype(layout.dbu)
+                region = markers.setdefault((case, DECK_LAYER[match.group(1)]), db.Region())
+                region.insert(pair.polygon(1))
+    return {key: region.merged().count() for key, region in markers.items()}
+
+
+def own_counts(folder, name):
+    shapes = DECK_CASES[name][0]
+    try:
+        return measure_wide_spacing(draw(folder, shapes), TOP).violations
+    except KitRuleError as error:
+        assert "nothing was measured" in str(error)
+        return {}
+
+
+@pytest.mark.parametrize("name", DECK_CASES)
+def test_against_kit_deck(tmp_path, deck_counts, name):
+    _, ours, kit = DECK_CASES[name]
+    own = own_counts(tmp_path, name)
+    layers = {layer for case, layer in deck_counts if case == name} | {layer for layer, count in own.items() if count}
+    assert sum(own.values()) == ours
+    assert sum(count for (case, _), count in deck_counts.items() if case == name) == kit
+    for layer in layers:
+        if ours == kit:
+            assert own.get(layer, 0) == deck_counts.get((name, layer), 0), layer
+
+
+def test_kit_deck_flags_something(deck_counts):
+    assert sum(deck_counts.values()) == sum(kit for _, _, kit in DECK_CASES.values())
 
 
 # -----------------------------------------------------------------------------
