@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# kit_rules.py  Tie reach and wide-metal spacing of a GDS
+# kit_rules.py  Tie reach, wide-metal spacing and centroids of a GDS
 # =============================================================================
 import argparse
 import sys
@@ -8,8 +8,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from purif.centroid import centroids  # noqa: E402
 from purif.kitrules import KitRuleError, load, tie_reach, wide_spacing  # noqa: E402
 from purif.waveform import report  # noqa: E402
+
+# Matched devices of the op-amp core
+GROUPS = [
+    # name      first        other
+    ("pair",    "xin_p",     "xin_n"),
+    ("load1",   "xload1_d",  "xload1_o"),
+    ("load2",   "xload2_d",  "xload2_o"),
+]
+SUPPLIES = ("vdda", "vss")
 
 
 def check_netlist(path, top):
@@ -25,7 +35,7 @@ def check_netlist(path, top):
     raise KitRuleError(f"{path}: no subcircuit {top}")
 
 
-def measure(path, top, netlist):
+def measure(path, top, netlist, schematic):
     if netlist is not None:
         check_netlist(netlist, top)
     layout, cell = load(path, top)
@@ -43,17 +53,28 @@ def measure(path, top, netlist):
     }
     for name, count in spacing.violations.items():
         figures[f"wide_space_violations_{name.lower()}"] = count
+
+    for group in centroids(layout, cell, schematic, GROUPS, SUPPLIES):
+        figures[f"{group.name}_centroid_um"] = group.offset_um
+        figures[f"{group.name}_centroid_dx_um"] = group.dx_um
+        figures[f"{group.name}_centroid_dy_um"] = group.dy_um
+        for side in (group.first, group.other):
+            figures[f"{group.name}_fingers_{side.device}"] = side.fingers
     return figures
 
 
 def main():
-    parser = argparse.ArgumentParser(description="LU.b tie reach and wide-metal spacing of a GDS")
+    parser = argparse.ArgumentParser(description="LU.b tie reach, wide-metal spacing and "
+                                                 "centroids of matched devices of a GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the file's name)")
     parser.add_argument("--netlist", help="extracted netlist that must define the top cell")
+    parser.add_argument("--schematic", required=True,
+                        help="SPICE netlist whose top-cell subcircuit names the matched devices")
     arguments = parser.parse_args()
     top = arguments.cell or Path(arguments.gds).stem
-    return report("kit_rules", lambda: measure(arguments.gds, top, arguments.netlist))
+    return report("kit_rules", lambda: measure(arguments.gds, top, arguments.netlist,
+                                               arguments.schematic))
 
 
 if __name__ == "__main__":
