@@ -64,7 +64,7 @@ def shifted(shapes, dx=0.0, dy=0.0):
 
 
 def reference():
-    """A Metal3 pair with 0.26 um of margin far from the rest, so that one gap is always measured."""
+    """A Metal3 pair with 0.26 um of margin, far from the rest, so that one gap is measured."""
     return shifted(pair(METAL3, 0.5, 0.5), dy=-50)
 
 
@@ -172,7 +172,8 @@ def test_metal1_narrow_does_not_count(tmp_path, width):
 
 @pytest.mark.parametrize("run, count", [(0.9, 0), (1.0, 0), (1.2, 1)])
 def test_metal1_short_run_does_not_count(tmp_path, run, count):
-    spacing = measure_wide_spacing(draw(tmp_path, pair(METAL1, 0.5, 0.2, run=run) + reference()), TOP)
+    shapes = pair(METAL1, 0.5, 0.2, run=run) + reference()
+    spacing = measure_wide_spacing(draw(tmp_path, shapes), TOP)
     assert spacing.total == count
     assert spacing.pairs == 1 + count
 
@@ -186,7 +187,8 @@ def test_metal1_offset_run(tmp_path):
 
 
 @pytest.mark.parametrize("flip", [False, True], ids=["pads_above", "pads_below"])
-@pytest.mark.parametrize("layer, space, count", [(METAL1, 0.20, 1), (METAL2, 0.22, 1), (METAL2, 0.25, 0)])
+@pytest.mark.parametrize("layer, space, count", [
+    (METAL1, 0.20, 1), (METAL2, 0.22, 1), (METAL2, 0.25, 0)])
 def test_padded_line(tmp_path, flip, layer, space, count):
     # Pads every 1 um leave 0.6 um of bare line between them, shorter than
     # the 1 um run, so the run counts only on the merged line.
@@ -351,7 +353,8 @@ def deck_counts(tmp_path_factory):
                "--density_thr=1", "--no_density", "--no_feol", f"--run_dir={run}"]
     result = subprocess.run(command, capture_output=True, text=True, timeout=600)
     reports = sorted(run.glob("*.lyrdb"))
-    assert len(reports) == 1, f"the kit's deck wrote no report:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
+    log = result.stdout[-2000:] + result.stderr[-2000:]
+    assert len(reports) == 1, f"the kit's deck wrote no report:\n{log}"
 
     # The deck runs hierarchically and reports each marker in its case's cell
     report = rdb.ReportDatabase("deck")
@@ -385,7 +388,8 @@ def own_counts(folder, name):
 def test_against_kit_deck(tmp_path, deck_counts, name):
     _, ours, kit = DECK_CASES[name]
     own = own_counts(tmp_path, name)
-    layers = {layer for case, layer in deck_counts if case == name} | {layer for layer, count in own.items() if count}
+    layers = {layer for case, layer in deck_counts if case == name}
+    layers |= {layer for layer, count in own.items() if count}
     assert sum(own.values()) == ours
     assert sum(count for (case, _), count in deck_counts.items() if case == name) == kit
     for layer in layers:
