@@ -72,10 +72,18 @@ build/gds/purif_opamp.gds: layout/purif_opamp.py
 layout: build/gds/purif_opamp.gds
 
 # Magic's per-finger extraction with its parallel fingers merged, which every
-# bench simulates
-build/merged/purif_opamp.spice: build/gds/purif_opamp.gds layout/merge_fingers.py layout/fingers.toml
+# bench simulates. The bias and replica devices, which set the quiescent
+# current, stay one instance a finger and come first, so that a mismatch run
+# draws the same values for them in the merged netlist and in the per-finger
+# one of the same order.
+KEEP_APART := xbias_p,xbias_pn,xbias_n,xrep_n,xrep_p,xzg1,xzs2,xzg2,xzr2
+
+build/merged/purif_opamp.spice: build/gds/purif_opamp.gds layout/merge_fingers.py layout/fingers.toml cells/purif_opamp.spice
 	$(SIGNOFF) extract layout/fingers.toml purif_opamp
-	$(PYTHON) layout/merge_fingers.py build/extracted/purif_opamp.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/purif_opamp.spice $@ \
+	    --schematic cells/purif_opamp.spice --keep $(KEEP_APART)
+	$(PYTHON) layout/merge_fingers.py build/extracted/purif_opamp.spice build/merged/purif_opamp_fingers.spice \
+	    --schematic cells/purif_opamp.spice --keep $(KEEP_APART) --fingers-only
 
 extraction: build/merged/purif_opamp.spice
 

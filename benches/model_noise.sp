@@ -1,7 +1,6 @@
 * =============================================================================
 * model_noise.sp  Op-amp input noise and the vdda filter, for the model
 * =============================================================================
-.option rshunt=1e12
 .include benches/opamp_supply.spice
 .include benches/opamp_open_loop.spice
 

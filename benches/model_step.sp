@@ -1,7 +1,6 @@
 * =============================================================================
 * model_step.sp  Integrator steps of both op-amps, for the model
 * =============================================================================
-.option rshunt=1e12
 .include cells/purif_caps.spice
 .include benches/opamp_supply.spice
 

@@ -1,12 +1,6 @@
 * =============================================================================
 * opamp_ac.sp  Op-amp open-loop response into 2 pF, FM and AM
 * =============================================================================
-
-* The extraction leaves floating wire nodes on 1e15 ohm to ground, which
-* made the AM open loop at ss_cold numerical noise (a 141 degree margin).
-* 1e12 ohm from every node keeps the AC matrix well conditioned.
-.option rshunt=1e12
-
 .include benches/opamp_supply.spice
 .include benches/opamp_open_loop.spice
 

@@ -2,11 +2,6 @@
 * opamp_core.sp  Drawn op-amp core open loop into 2 pF, FM and AM
 * =============================================================================
 
-* The extraction leaves floating wire nodes on 1e15 ohm to ground, which
-* made the AM open loop at ss_cold numerical noise (a 141 degree margin).
-* 1e12 ohm from every node keeps the AC matrix well conditioned.
-.option rshunt=1e12
-
 * -----------------------------------------------------------------------------
 * Supply through the filter's vdda network
 * -----------------------------------------------------------------------------
@@ -72,6 +67,11 @@ if (vdda_fm > 1) & (vdda_fm < 4)
 end
 if (iq > 0) & (iq < 100)
   echo "iq_fm_ma = $&iq"
+end
+* Input offset, since the inductor closes the loop at DC
+let offset = 1e3 * (v(out) - v(vcmop))
+if abs(offset) < 100
+  echo "offset_fm_mv = $&offset"
 end
 
 * -----------------------------------------------------------------------------

@@ -66,10 +66,38 @@ def kit_areas(device):
     return value(device["params"]["as"]) <= 1e-50
 
 
-def merge(text):
-    """Return the merged netlist text and a summary of what was merged."""
+def signature(model, gate, bulk, drain, source, length):
+    return (model, gate, bulk, tuple(sorted((drain, source))), round(value(length) * 1e9, 3))
+
+
+def schematic_signatures(text, names):
+    """Signatures of the named MOS devices of a schematic subcircuit."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[5] not in MOS_MODELS:
+            continue
+        if words[0] in names:
+            params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            if "l" not in params:
+                raise NetlistError(f"schematic line {number}: {words[0]} has no l")
+            found[words[0]] = signature(words[5], words[2], words[4], words[1], words[3], params["l"])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise NetlistError(f"not a MOS of the schematic: {', '.join(missing)}")
+    return set(found.values())
+
+
+def merge(text, keep=frozenset(), fingers_only=False):
+    """Return the merged netlist text and a summary of what was merged.
+
+    Fingers whose signature is in keep stay one instance a finger and come
+    first, in the order of the netlist, so that a mismatch run draws the same
+    values for them here and in the per-finger netlist written with
+    fingers_only, which keeps every finger and the same order.
+    """
     lines = text.splitlines()
-    head, tail, groups = [], [], OrderedDict()
+    head, tail, kept, groups = [], [], [], OrderedDict()
     subckt_seen = ends_seen = False
     fingers = dropped = 0
 
@@ -99,7 +127,12 @@ def merge(text):
                 # all four terminals on one net: no current, no charge
                 dropped += 1
                 continue
-            groups.setdefault(group_key(device), []).append(device)
+            mark = signature(device["model"], device["gate"], device["bulk"], device["drain"],
+                             device["source"], device["params"]["l"])
+            if mark in keep:
+                kept.append(line.strip())
+            else:
+                groups.setdefault(group_key(device), []).append(device)
             continue
         tail.append(line)
 
@@ -107,13 +140,21 @@ def merge(text):
         raise NetlistError("no complete .subckt in the netlist")
     if fingers == 0:
         raise NetlistError("no MOS finger in the netlist")
+    if keep and not kept:
+        raise NetlistError("no finger of the devices to keep")
 
-    merged = [instance(devices) for devices in groups.values()]
+    if fingers_only:
+        rest = [" ".join([d["name"], d["drain"], d["gate"], d["source"], d["bulk"], d["model"]]
+                         + [f"{key}={text}" for key, text in d["params"].items()])
+                for devices in groups.values() for d in sorted(devices, key=lambda d: d["line"])]
+        note = "* fingers kept apart by layout/merge_fingers.py, matched devices first"
+    else:
+        rest = [instance(devices) for devices in groups.values()]
+        note = "* parallel fingers merged by layout/merge_fingers.py"
     body = [line for line in tail if not line.lower().startswith(".ends")]
     ends = [line for line in tail if line.lower().startswith(".ends")]
-    note = ["* parallel fingers merged by layout/merge_fingers.py"]
-    out = head[:1] + note + head[1:] + merged + body + ends
-    summary = dict(fingers=fingers, dropped=dropped, instances=len(merged))
+    out = head[:1] + [note] + head[1:] + kept + rest + body + ends
+    summary = dict(fingers=fingers, dropped=dropped, kept=len(kept), instances=len(kept) + len(rest))
     return "\n".join(out) + "\n", summary
 
 
@@ -145,17 +186,25 @@ def main():
     parser = argparse.ArgumentParser(description="merge parallel MOS fingers of an extracted netlist")
     parser.add_argument("extracted", help="flat netlist written by signoff extract")
     parser.add_argument("merged", help="netlist to write")
+    parser.add_argument("--schematic", help="subcircuit that names the devices of --keep")
+    parser.add_argument("--keep", default="", help="schematic devices kept one instance a finger, with commas")
+    parser.add_argument("--fingers-only", action="store_true",
+                        help="merge nothing, only put the kept devices first")
     arguments = parser.parse_args()
+    names = [name for name in arguments.keep.split(",") if name]
     try:
+        if names and not arguments.schematic:
+            raise NetlistError("--keep needs --schematic")
+        keep = schematic_signatures(Path(arguments.schematic).read_text(), names) if names else set()
         text = Path(arguments.extracted).read_text()
-        merged, summary = merge(text)
+        merged, summary = merge(text, keep, arguments.fingers_only)
     except (OSError, UnicodeDecodeError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
     Path(arguments.merged).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.merged).write_text(merged)
     print(f"merge_fingers: {summary['fingers']} fingers, {summary['dropped']} on one net dropped, "
-          f"{summary['instances']} instances")
+          f"{summary['kept']} kept apart, {summary['instances']} instances")
     return 0
 
 

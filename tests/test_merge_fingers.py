@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
-from merge_fingers import NetlistError, merge, value  # noqa: E402
+from merge_fingers import NetlistError, merge, schematic_signatures, value  # noqa: E402
 
 CASE = (ROOT / "tests/cases/extracted_fingers.spice").read_text()
 
@@ -59,7 +59,7 @@ def test_device_on_one_net_dropped_and_kit_area_fingers_kept_apart():
     merged, summary = merge(CASE)
     found = instances(merged)
     assert "X4" not in found
-    assert summary == {"fingers": 8, "dropped": 1, "instances": 6}
+    assert summary == {"fingers": 8, "dropped": 1, "kept": 0, "instances": 6}
     assert found["X5"][1]["as"] == 0 and found["X5"][1]["ad"] == 0
     assert found["X6"][1]["as"] * 1e12 == pytest.approx(5, abs=1e-9)
 
@@ -95,6 +95,46 @@ def test_total_width_of_each_group_kept():
 def test_garbled_netlist_fails(damage, message):
     with pytest.raises(NetlistError, match=message):
         merge(damage(CASE))
+
+
+SCHEMATIC = """.subckt pair inp inn out vdd vss
+xin_p  d1  inp tail vss sg13_hv_nmos w=10u l=0.45u ng=2
+xin_n  out inn tail vss sg13_hv_nmos w=5u  l=0.45u ng=1
+xload  d1  d1  vdd  vdd sg13_hv_pmos w=4u  l=0.5u  ng=1
+.ends pair
+"""
+
+
+def test_kept_fingers_stay_apart_and_come_first():
+    keep = schematic_signatures(SCHEMATIC, ["xin_p", "xload"])
+    merged, summary = merge(CASE, keep)
+    lines = [line for line in merged.splitlines() if line.startswith("X")]
+    assert [line.split()[0] for line in lines[:3]] == ["X0", "X1", "X7"]
+    assert lines[0] == "X0 tail inp d1 vss sg13_hv_nmos ad=1p pd=5u as=2p ps=6u w=5u l=0.45u pre_layout=0"
+    assert summary == {"fingers": 8, "dropped": 1, "kept": 3, "instances": 7}
+    assert "m=" not in " ".join(lines[:3])
+
+
+def test_fingers_only_keeps_every_finger_in_the_same_order():
+    keep = schematic_signatures(SCHEMATIC, ["xin_p", "xload"])
+    merged, _ = merge(CASE, keep)
+    fingers, summary = merge(CASE, keep, fingers_only=True)
+    names = [line.split()[0] for line in fingers.splitlines() if line.startswith("X") and "sg13" in line]
+    assert names == ["X0", "X1", "X7", "X2", "X3", "X5", "X6"]
+    assert summary["instances"] == 7 and "m=" not in fingers
+    first = [line.split()[0] for line in merged.splitlines() if line.startswith("X")][:3]
+    assert names[:3] == first
+
+
+def test_keep_of_an_unknown_device_fails():
+    with pytest.raises(NetlistError, match="xnone"):
+        schematic_signatures(SCHEMATIC, ["xin_p", "xnone"])
+
+
+def test_keep_that_matches_no_finger_fails():
+    keep = schematic_signatures(SCHEMATIC.replace("l=0.45u ng=2", "l=1u ng=2"), ["xin_p"])
+    with pytest.raises(NetlistError, match="no finger"):
+        merge(CASE, keep)
 
 
 def test_command_fails_on_missing_file(tmp_path):
