@@ -2,6 +2,7 @@
 * fm_tone.sp  FM signal gain and supply rejection at 10.7 MHz
 * =============================================================================
 .include cells/purif_caps.spice
+.include cells/purif_vdda.spice
 .include cells/purif.spice
 .include benches/surroundings.spice
 

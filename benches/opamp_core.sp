@@ -5,21 +5,12 @@
 * -----------------------------------------------------------------------------
 * Supply through the filter's vdda network
 * -----------------------------------------------------------------------------
+.include cells/purif_vdda.spice
+
 * The drop across the two rppd bars follows the corner, and the second op-amp
 * draws its share as it does in the filter.
 vsup   vdd    0      dc {vdd}
-xra1   vdd    vdda   0      rppd      w=10u  l=5.1u
-xra2   vdd    vdda   0      rppd      w=10u  l=5.1u
-xca1   vdda   0      cap_cmim w=211u l=211u
-xca2   vdda   0      cap_cmim w=211u l=211u
-xca3   vdda   0      cap_cmim w=211u l=211u
-xca4   vdda   0      cap_cmim w=211u l=211u
-xca5   vdda   0      cap_cmim w=211u l=211u
-xca6   vdda   0      cap_cmim w=211u l=211u
-xca7   vdda   0      cap_cmim w=211u l=211u
-xca8   vdda   0      cap_cmim w=211u l=211u
-xca9   vdda   0      cap_cmim w=211u l=211u
-xca10  vdda   0      cap_cmim w=211u l=211u
+xvdda  vdd    vdda   0      purif_vdda
 vsense vdda   vddop  0
 
 vcm    cmsrc  0      {vdd/2}
@@ -85,22 +76,11 @@ let g0 = gmag[0]
 if (g0 > 0) & (g0 < 200)
   echo "gain_db = $&g0"
 end
-* First 0 dB crossing, log-interpolated
-let ugf_fm_mhz = 0
-let pm_fm = 0
-let k = 1
-while k < length(gmag)
-  if (gmag[k] <= 0) & (gmag[k-1] > 0) & (ugf_fm_mhz = 0)
-    let frac = gmag[k-1] / (gmag[k-1] - gmag[k])
-    let ugf_fm_mhz = 1e-6 * real(frequency[k-1]) * (real(frequency[k]) / real(frequency[k-1]))^frac
-    let pm_fm = 180 + gph[k-1] + frac * (gph[k] - gph[k-1])
-  end
-  let k = k + 1
-end
-if (ugf_fm_mhz > 0.01) & (ugf_fm_mhz < 1e4)
-  echo "ugf_fm_mhz = $&ugf_fm_mhz"
-  if (pm_fm > -180) & (pm_fm < 180)
-    echo "pm_fm_deg = $&pm_fm"
+.include benches/opamp_crossing.spice
+if (ugf_mhz > 0.01) & (ugf_mhz < 1e4)
+  echo "ugf_fm_mhz = $&ugf_mhz"
+  if (pm_deg > -180) & (pm_deg < 180)
+    echo "pm_fm_deg = $&pm_deg"
   end
 end
 
@@ -119,22 +99,11 @@ ac dec 40 1 10g
 let gain = -v(out) / v(inn)
 let gmag = db(gain)
 let gph = 180 / pi * cph(gain)
-* First 0 dB crossing, log-interpolated
-let ugf_am_mhz = 0
-let pm_am = 0
-let k = 1
-while k < length(gmag)
-  if (gmag[k] <= 0) & (gmag[k-1] > 0) & (ugf_am_mhz = 0)
-    let frac = gmag[k-1] / (gmag[k-1] - gmag[k])
-    let ugf_am_mhz = 1e-6 * real(frequency[k-1]) * (real(frequency[k]) / real(frequency[k-1]))^frac
-    let pm_am = 180 + gph[k-1] + frac * (gph[k] - gph[k-1])
-  end
-  let k = k + 1
-end
-if (ugf_am_mhz > 0.01) & (ugf_am_mhz < 1e4)
-  echo "ugf_am_mhz = $&ugf_am_mhz"
-  if (pm_am > -180) & (pm_am < 180)
-    echo "pm_am_deg = $&pm_am"
+.include benches/opamp_crossing.spice
+if (ugf_mhz > 0.01) & (ugf_mhz < 1e4)
+  echo "ugf_am_mhz = $&ugf_mhz"
+  if (pm_deg > -180) & (pm_deg < 180)
+    echo "pm_am_deg = $&pm_deg"
   end
 end
 .endc

@@ -2,6 +2,7 @@
 * settle.sp  Integrator settling and x1 release in the running filter
 * =============================================================================
 .include cells/purif_caps.spice
+.include cells/purif_vdda.spice
 .include cells/purif.spice
 .include benches/surroundings.spice
 

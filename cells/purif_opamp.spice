@@ -42,8 +42,8 @@ xzr2       vx2    vx2    vss    vss    sg13_hv_nmos  w=1.6u l=0.45u ng=1  as=0.5
 * -----------------------------------------------------------------------------
 * v1 sits on the inp side, so v1 falls when inp rises. The pair carries
 * 150 uA a side, and its width buys gm1, which sets the integrators'
-* settling. At 90 um the drawn core kept only 52 degrees of FM phase margin
-* at ff_cold. The load runs near 0.35 V of overdrive to leave VDS for tail 2.
+* settling. 60 um is as wide as the drawn core's FM phase margin at ff_cold
+* allows. The load runs near 0.35 V of overdrive to leave VDS for tail 2.
 xin_p      v1     inp    tail1  vss    sg13_hv_nmos  w=60u  l=0.45u ng=12 as=12.9p  ad=11.4p  ps=75.16u pd=64.56u
 xin_n      d1     inn    tail1  vss    sg13_hv_nmos  w=60u  l=0.45u ng=12 as=12.9p  ad=11.4p  ps=75.16u pd=64.56u
 xload1_d   d1     d1     vdda   vdda   sg13_hv_pmos  w=18u  l=0.5u  ng=3  as=6.12p ad=3.42p ps=38.04u pd=19.14u
@@ -63,18 +63,18 @@ xload2_o   v2     d2     vss    vss    sg13_hv_nmos  w=8u   l=0.45u ng=2  as=2.7
 * Output stage
 * -----------------------------------------------------------------------------
 * Both devices carry 2 mA in FM: out_n is 20 times load 2, out_p 13.3 times
-* load 1. Half of this left the output pole too close to the loop crossing
-* for the integrators to settle in a phase.
+* load 1. The current holds the output pole far enough above the loop
+* crossing for the integrators to settle in a 10 ns phase.
 xout_n     out    v2     vss    vss    sg13_hv_nmos  w=160u  l=0.45u ng=32 as=33.4p ad=30.4p ps=193.4u pd=172.2u
 xout_p     out    v1     vdda   vdda   sg13_hv_pmos  w=240u l=0.5u  ng=40 as=49.2p ad=45.6p ps=280.4u pd=255.2u
 
 * -----------------------------------------------------------------------------
 * Nested Miller loops
 * -----------------------------------------------------------------------------
-* Cm1 0.6 pF, down from 0.73 pF, so that A1 settles in a 10 ns phase at
-* ss_hot. The zero resistors are triode devices that follow 1/gm: about
-* 0.8 and 1.3 kohm in FM at tt, three to four times that in AM, where fixed
-* rppd left 50 degrees of phase margin. The rppd stubs set a floor.
+* Cm1 0.6 pF lets A1 settle in a 10 ns phase at ss_hot. The zero resistors
+* are triode devices that follow 1/gm, so that one sizing holds the phase
+* margin in both ranges: about 0.63 and 1.1 kohm in FM at tt and 2.0 and
+* 5.6 kohm in AM. The rppd stubs set a floor.
 * Cm2 0.38 pF balances the feedforward doublet at tt. Smaller values leave a
 * slow tail below the final value, larger ones above it, and the balance
 * moves with the corner.
