@@ -2,6 +2,7 @@
 * am_ring.sp  AM step-response ring of the whole filter
 * =============================================================================
 .include cells/purif_caps.spice
+.include cells/purif_vdda.spice
 .include cells/purif.spice
 .include benches/surroundings.spice
 
@@ -12,7 +13,7 @@
 .param tclk  = {1/fclk}
 .param tramp = 2u
 .param tstep = 30u
-.param tstop = 66u
+.param tstop = 58u
 
 * -----------------------------------------------------------------------------
 * Supply, shared with the receiver logic
@@ -44,10 +45,15 @@ Rin     vins  vinp  330
 Xdut    vddpin 0 vinp vcmp clkp irefp rngp vout  purif
 Xnext   vout clkp vcmp vddn 0                    next_stage
 
+* reltol 3e-4 as in fm_ring, for a third of the run time. The largest step
+* stays at 5 ns: at 20 ns the run stopped on the supply inductor with a time
+* step too small.
+.option reltol=3e-4
+
 .control
 set num_threads=1
 save v(vout) v(vins) v(vcms) v(xdut.p1) v(vddpin) i(vsense)
-tran 1n 66u 0 5n
+tran 1n 58u 0 5n
 set wr_singlescale
 set wr_vecnames
 let vstep = v(vins) - v(vcms)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from purif.ringfit import measure_ring, step_time, supply_power  # noqa: E402
+from purif.ringfit import measure_ring, step_time, supply_current, supply_power  # noqa: E402
 from purif.waveform import read_columns, record, report  # noqa: E402
 
 # ring.dat columns (STEP is the source voltage of the input step)
@@ -22,12 +22,13 @@ def measure(mode):
     ring = measure_ring(time, data[:, VOUT], data[:, STEP], data[:, P1])
     step = step_time(time, data[:, STEP])
     power = supply_power(time, data[:, VDD_PIN], data[:, IVDD], data[:, P1], step)
+    current = supply_current(time, data[:, IVDD], data[:, P1], step)
 
     if mode == "fm":
         frequency = {"f0_mhz": ring.f0 / 1e6}
     else:
         frequency = {"f0_khz": ring.f0 / 1e3}
-    return frequency | {"q": ring.q, "power_mw": power * 1e3}
+    return frequency | {"q": ring.q, "power_mw": power * 1e3, "idd_ma": current * 1e3}
 
 
 def main():

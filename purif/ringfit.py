@@ -178,11 +178,22 @@ def measure_ring(time, vout, vin, p1, settle_periods=SETTLE_PERIODS):
     return fit_ring(samples, fs)
 
 
-def supply_power(time, vdd, ivdd, p1, step, periods=POWER_PERIODS):
-    """Mean vdd*ivdd over the clock periods that end at the last p1 fall before step."""
+def power_window(time, p1, step, periods=POWER_PERIODS):
+    """Whole clock periods that end at the last p1 fall before step."""
     edges, _ = clock_edges(time, p1)
     edges = edges[edges < step]
     if len(edges) < periods + 1:
         raise WaveformError(f"{len(edges)} clock edges before the step, expected {periods + 1}")
-    start, stop = edges[-periods - 1], edges[-1]
+    return edges[-periods - 1], edges[-1]
+
+
+def supply_power(time, vdd, ivdd, p1, step, periods=POWER_PERIODS):
+    """Mean vdd*ivdd over the clock periods that end at the last p1 fall before step."""
+    start, stop = power_window(time, p1, step, periods)
     return integrate(time, vdd * ivdd, start, stop) / (stop - start)
+
+
+def supply_current(time, ivdd, p1, step, periods=POWER_PERIODS):
+    """Mean ivdd over the same periods as supply_power."""
+    start, stop = power_window(time, p1, step, periods)
+    return integrate(time, ivdd, start, stop) / (stop - start)

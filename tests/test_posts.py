@@ -54,12 +54,13 @@ def write_ring(folder, fs, f0, q):
 def test_ring_post(tmp_path, mode, fs, f0, name, scale):
     write_ring(tmp_path, fs, f0, 20)
     result = figures(run_post("ring_post.py", tmp_path, mode))
-    assert list(result) == [name, "q", "power_mw"]
+    assert list(result) == [name, "q", "power_mw", "idd_ma"]
     assert result[name] == pytest.approx(f0 / scale, rel=1e-5)
     assert result["q"] == pytest.approx(20, rel=1e-4)
 
     # p1 averages half its swing, so 3.3 V at 4.5 mA
     assert result["power_mw"] == pytest.approx(14.85, rel=1e-5)
+    assert result["idd_ma"] == pytest.approx(4.5, rel=1e-5)
 
 
 def test_ring_post_rejects_garbled_row(tmp_path):

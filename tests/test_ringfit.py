@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from conftest import damped
-from purif.ringfit import SETTLE_PERIODS, fit_ring, measure_ring, step_time, supply_power
+from purif.ringfit import (SETTLE_PERIODS, fit_ring, measure_ring, step_time, supply_current,
+                           supply_power)
 from purif.waveform import WaveformError, sample
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -158,7 +159,7 @@ def bench_count(name):
     pytest.param("am_ring", 1.82e6, 455e3, id="am"),
 ])
 @pytest.mark.parametrize("detune", [-0.015, 0.0, 0.015])
-@pytest.mark.parametrize("q", [16, 20, 24])
+@pytest.mark.parametrize("q", [16, 20, 24, 28])
 def test_measure_ring_at_bench_length(record, bench, fs, centre, detune, q):
     # The drift, settling and start-up ring of the tests above, with sample noise
     count = bench_count(bench)
@@ -220,6 +221,10 @@ def test_supply_power_over_whole_periods(record):
     power = supply_power(clock.time, vdd, ivdd, clock.p1(), step)
     assert power == pytest.approx(19.32e-3, rel=1e-4)
 
+    # 0.9*4 + 0.1*24 = 6 mA over the same periods
+    current = supply_current(clock.time, ivdd, clock.p1(), step)
+    assert current == pytest.approx(6e-3, rel=1e-4)
+
 
 def test_supply_power_needs_sixteen_periods(record):
     clock = record(42.8e6, 30)
@@ -227,3 +232,5 @@ def test_supply_power_needs_sixteen_periods(record):
     volts = np.full(len(clock.time), 3.3)
     with pytest.raises(WaveformError, match="before the step"):
         supply_power(clock.time, volts, volts * 1e-3, p1, 15.5 * clock.period)
+    with pytest.raises(WaveformError, match="before the step"):
+        supply_current(clock.time, volts * 1e-3, p1, 15.5 * clock.period)
