@@ -7,17 +7,22 @@ CONFIG  := signoff/purif.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: help setup cells ring test pytest signoff bench psr-paths plots model-records clean
+.PHONY: help setup cells ring test pytest signoff bench psr-paths plots model-records merge-check pins clean
 
 help:
 	@echo "make ring          FM ring of the whole filter at CORNER (default tt)"
 	@echo "make test          pytest, then signoff run on each configuration in signoff/"
 	@echo "make bench         one bench at one corner: make bench BENCH=settle CORNER=ss_hot"
 	@echo "make layout        op-amp core GDS into build/gds"
+	@echo "make extraction    op-amp extraction with parallel fingers merged, into build/merged"
 	@echo "make layout-png    doc/opamp_layout.png from the GDS"
 	@echo "make crossings     shortest bench of each block at the range crossings, into runs/"
 	@echo "make psr-paths     supply-rejection share of vdda and vddsw at CORNER, into runs/"
 	@echo "make plots         ring plots of the README from fm_ring and am_ring at tt"
+	@echo "make merge-check   merged against per-finger extraction: open loop, mismatch spread,"
+	@echo "                   FM ring time, into runs/"
+	@echo "make pins          clock and range thresholds, iref pin voltage, supply current at"
+	@echo "                   3.6 V, into runs/"
 	@echo "make model-records model bench at every corner, then responses, intermodulation,"
 	@echo "                   mismatch spread and the cascade budget into runs/"
 	@echo "make clean         remove build/"
@@ -119,6 +124,14 @@ model-records: setup cells layout extraction
 	        --out build/model_$$corner > build/model_$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) tools/model_records.py $(addprefix build/model_,$(MODEL_CORNERS))
+
+# Merged against per-finger extraction, four runs at a time
+merge-check: setup cells layout extraction
+	$(PYTHON) tools/merge_check.py --ring
+
+# Pin levels and currents for the datasheet
+pins: setup cells layout extraction
+	$(PYTHON) tools/pins.py
 
 clean:
 	rm -rf build

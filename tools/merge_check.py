@@ -82,10 +82,11 @@ def figures_of(log):
     return found
 
 
-def simulate(config, bench, corner, folder, samples=0, schematic=False):
+def simulate(config, bench, corner, folder, samples=0, schematic=False, at=None):
     """One signoff sim; returns the figures of each run folder and the CPU seconds."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples),
                "-j", "1", "--out", str(folder.relative_to(ROOT))]
+    command += [item for name, value in (at or {}).items() for item in ("--at", f"{name}={value}")]
     if schematic:
         command.append("--schematic")
     # bash's times gives the CPU time of the run and of every process it waited for
@@ -180,12 +181,19 @@ def mismatch(pool):
 
     spreads = []
     for name in ("offset_fm_mv", "iq_fm_ma"):
+        row = {"figure": name}
         for netlist in NETLISTS:
             series = values[(netlist, name)]
             mean = sum(series) / len(series)
-            sigma = math.sqrt(sum((x - mean) ** 2 for x in series) / (len(series) - 1))
-            spreads.append({"netlist": netlist, "figure": name, "sigma": sigma,
-                            "range": max(series) - min(series)})
+            row[f"{netlist}_sigma"] = math.sqrt(sum((x - mean) ** 2 for x in series) / (len(series) - 1))
+            row[f"{netlist}_range"] = max(series) - min(series)
+        # The paired netlist draws the same values for the kept devices, so
+        # the difference is what merging the rest adds
+        row["merged_at_least_paired"] = "yes" if (
+            row["merged_sigma"] >= row["fingers_paired_sigma"]
+            and row["merged_range"] >= row["fingers_paired_range"]) else "no"
+        spreads.append({key: f"{value:.4g}" if isinstance(value, float) else value
+                        for key, value in row.items()})
     return rows, spreads
 
 
@@ -256,16 +264,10 @@ def main():
     misses += [f"{row['corner']} {row['figure']} {row['difference']} {row['unit']}"
                for row in loops if row["meets"] != "yes"]
 
-    for spread in spreads:
-        paired = next(s for s in spreads if s["figure"] == spread["figure"] and s["netlist"] == "fingers_paired")
-        spread["at_least_paired"] = "yes" if spread["sigma"] >= paired["sigma"] and \
-            spread["range"] >= paired["range"] else "no"
-        spread["sigma"] = f"{spread['sigma']:.4g}"
-        spread["range"] = f"{spread['range']:.4g}"
     write("merge_mismatch.csv", samples, title + f", {SAMPLES} samples at tt")
     write("merge_spread.csv", spreads, title + f", {SAMPLES} samples at tt")
-    misses += [f"merged {s['figure']} spread below the paired per-finger netlist's"
-               for s in spreads if s["netlist"] == "merged" and s["at_least_paired"] != "yes"]
+    misses += [f"merged {row['figure']} spread below the paired per-finger netlist's"
+               for row in spreads if row["merged_at_least_paired"] != "yes"]
 
     if rings:
         write("merge_ring.csv", rings, title + ", fm_ring at tt")
