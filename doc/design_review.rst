@@ -83,14 +83,18 @@ The findings are listed in the order they were raised.
      - At 3.6 V the rail-to-rail gates see 9% over the kit's 3.3 V rating,
        and minimum-length devices fall outside its length condition.
      - Rail-to-rail gates at L of at least 0.6 um (NMOS) and 0.5 um (PMOS).
-       The stress is stated in the datasheet. No regulator is added.
-     - fm_ring vgs_peak_v at ff_cold
+       The vddsw drop keeps the highest gate voltage near 3.5 V at ff_cold,
+       which the datasheet states. No regulator is added.
+     - fm_ring vgs_peak_v at ff_cold (runs/figures_purif_*.csv)
    * - R8
      - medium
      - 1.3 mA an op-amp does not buy the bandwidth, and switch gates add
        about 0.4 mA of clock drive.
-     - Op-amp current up to 1.8 mA, FM total budget 13.6 mW.
-     - fm_ring power_mw (row fm_power), am_ring power_mw (stretch am_power)
+     - Output stage at 2 mA a device, which the settling needed. FM power
+       is 19.4 mW at tt against the 20 mW limit, and the 1.5 mW AM stretch
+       is missed.
+     - fm_ring power_mw (rows fm_power and fm_power_mismatch), am_ring
+       power_mw (stretch am_power)
    * - R9
      - low
      - Q was written as (π/2)/(-ln r), off by two, and |N(j)| = 1 would have
@@ -125,9 +129,10 @@ The findings are listed in the order they were raised.
      - medium
      - Two cascaded sections at 26 dB each overdrive the second input by
        twenty times, leaving about 29 dB of dynamic range.
-     - Cin per section, with a one-unit Cin planned for the second section,
-       and levels, noise and supply rejection budgeted for the cascade.
-     - pending (cascade), not built yet
+     - Cin per section, with a one-unit Cin for the second section, and
+       levels, noise and supply rejection budgeted for the cascade by the
+       model. Two sections on transistors are not built yet (G13).
+     - purif/cascade.py, tests/test_cascade.py, runs/model_cascade.csv
 
 3. Review of the first cut
 ==========================
@@ -200,9 +205,10 @@ The findings and what covers each are listed below.
      - high
      - CI took 49 to 59 minutes and one fm_ring run did not finish.
      - Shorter ring and tone records, chosen from tests on synthetic
-       records of the benches' sample counts.
+       records of the benches' sample counts. The drawn core later slowed
+       CI to 79 to 87 minutes, which G9 mends.
      - tests/test_ringfit.py, tests/test_tonefit.py, the CI time in the
-       closing note
+       README
    * - F9
      - low
      - Stale figures: the clock driver comment, the next-stage vddsw
@@ -270,7 +276,128 @@ The revised plan was read by one reviewer who worked cases by hand.
      - vcm decoupling stays at 10 pF.
      - settle rows x1_release_v1 and x1_release_v2
 
-5. Checked and found sound
+5. Review of the drawn core and the model
+=========================================
+
+The landed design, with its drawn op-amp core and the model, was read by four
+reviewers side by side: the transistor design with short probes of the settle
+deck, the drawn core with its extraction, the model against a z-domain
+reference of the capacitor units, and the documents as an integrator would
+read them. Findings G1 to G6 and G13 concern Q and the model and stay open for
+the next revision of the design. Their rows name what covers them today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - high
+     - Q reads 25.8 at ff_cold and 22.8 at tt against 20.4 from the units.
+       The switches return their charge to the vcm pin while the op-amps
+       take vcmf, which lags the pin by about 73 degrees at f0, and the
+       difference at release cancels part of Cq's damping.
+     - Open. One reference with little in-band movement for the op-amps and
+       switches, Q within 20 ± 10% with a 1 ohm and a 100 ohm vcm source.
+     - fm_q at every corner (pending), fm_q_mismatch
+   * - G2
+     - high
+     - Cf samples v2 while A2 still lacks 0.32 to 0.44% of its step at
+       ff_cold.
+     - Open. A2 settles before Cf samples it.
+     - settle a2_error_pct (row a2_settling, pending)
+   * - G3
+     - high
+     - The settle bench reads residues and the x1 release against the vcm
+       pin, not vcmf, and steps before vcmf has settled.
+     - Open. Measure against vcmf and step after 0.7 us.
+     - settle rows (pending)
+   * - G4
+     - high
+     - The model reads Q 20.4 to 20.6 at every corner against the ring's 21.7
+       to 25.8, and its f0 agreement holds for the wrong reason.
+     - Open. Model the vcm network, the step carried into the next sample,
+       the x1 release and the clamps from block simulations, and print Q.
+     - model bench (model_f0, pending at ff_cold)
+   * - G5
+     - medium
+     - Model tests compare farads at pytest's default absolute tolerance, so
+       several checks are empty.
+     - Open. Compare in fF or with abs=0 and give known answers. The cmim
+       edge capacitance is now 40 aF/um as the kit gives it, where the
+       constant had been a million times too small.
+     - tests/test_model.py
+   * - G6
+     - medium
+     - The model applies FM supply rejection to AM.
+     - Open. AM figures at 455 kHz with AM bias.
+     - model records
+   * - G7
+     - high
+     - The output stage's 2 mA reached each Metal2 track through one Via1 a
+       strip and each Metal3 trunk through one Via2 cut.
+     - Via arrays at every crossing, 1.4 um out_n tracks, two 1.6 um trunks
+       for out, vdda and vss, all held to the kit's process specification
+       at 105 C.
+     - the datasheet's layout table, read back from the GDS
+   * - G8
+     - medium
+     - load2 had no dummies, the out trunks crossed the input pair and tail,
+       and an unpaired input pair would pass LVS.
+     - Dummies at both ends of load2, out trunks at the ends of the output
+       rows, and an own measurement of the gate-centroid offset of the input
+       pair, load1 and load2 on the GDS.
+     - rows pair_centroid, load1_centroid and load2_centroid in
+       signoff/opamp.toml, fault pair_unpaired, tests/test_centroid.py
+   * - G9
+     - medium
+     - The per-finger extraction made every filter bench two to three times
+       slower than the schematic and CI 79 to 87 minutes long.
+     - Sign-off on an extraction with parallel fingers merged with m, the
+       bias and replica devices kept finger by finger. Open loop equal to
+       the fifth digit, mismatch spread at least as wide.
+     - make merge-check (runs/merge_open_loop.csv, runs/merge_spread.csv,
+       runs/merge_ring.csv), CI time in the README
+   * - G10
+     - medium
+     - The wide-metal measurement subtracted the wide shapes, so landing pads
+       cut the narrow line and nothing was examined.
+     - Measured against the merged metal, and a measurement that examines no
+       gap fails.
+     - tests/test_kitrules.py (padded case, comparison with the kit's deck),
+       row wide_space
+   * - G11
+     - medium
+     - A 'tool:' row blamed floating extraction nodes for the AM margin at
+       ss_cold. The nodes are the rppd bodies, tied off on purpose.
+     - Row removed, rshunt dropped after the case did not reproduce.
+     - design notes, section 11; opamp_pm_am at every corner
+   * - G12
+     - medium
+     - fm_psr, fm_gain and a2_swing had no figure at tt and ff_cold.
+     - Records and fits that give a figure at every corner for Q from 16 to
+       28 and f0 up to 1.5% off.
+     - fm_tone at every corner, tests/test_tonefit.py
+   * - G13
+     - medium
+     - The bench's next-section stand-in draws less in-band current from the
+       shared vcm pin than a real second section.
+     - Open. Two sections on transistors sharing vcm, clock, supply and bias.
+     - the next-stage load of every ring bench, which stays as it is
+   * - G14
+     - low
+     - The output pin was v1 while every table said vout, value tables gave
+       no word on their netlist column, several figures had no record, stale
+       figures and repeated bench text, and no integration data.
+     - Mended. One pin name, records for every figure, one vdda file and one
+       crossing loop, and the README's integration section.
+     - reading the files; make pins (runs/pins.csv)
+
+6. Checked and found sound
 ==========================
 
 Both Miller loops invert through stages two and three and the feedforward

@@ -13,7 +13,7 @@ BOLTZMANN = 1.380649e-23
 # cap_cmim of the kit: 1.5 fF/um2 at the typical corner, 40 aF/um of edge,
 # and a unit-area mismatch of 1% over the square root of the area in um2
 CMIM_AREA_F_UM2   = 1.5e-15
-CMIM_EDGE_F_UM    = 40e-18 * 1e-6
+CMIM_EDGE_F_UM    = 40e-18
 CMIM_MISMATCH_PCT = 1.0
 
 # Rated output, A1 at vcm +- 0.5 V

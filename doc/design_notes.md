@@ -81,15 +81,17 @@ Attempt 3 kept attempt 2's op-amp and took vcmf through one 50 ns section of 1.2
 
 ## 9. Zero resistors that follow 1/gm
 
-With Cm1 at 0.6 pF, fixed rppd zero resistors held at most 49 to 53 degrees of AM phase margin at ff (opamp_ac, schematic), and raising them to what AM needs (about three times) broke the FM margin. Each zero resistor is now a triode device whose gate comes from a diode of the same type biased from the op-amp's own current, so its resistance scales with 1/gm in both modes and across corners. Loop 1 uses a PMOS in its own n-well tied to v1, gated from a PMOS diode in its own well hung below the v1 replica. The replica's sink keeps 0.42 V at ss_cold in FM (opamp_ac zero1_sink_fm_v, extracted core). Loop 2 uses an NMOS on v2 gated one VGS above a replica of v2 at the stage-2 load density. The triode devices read about 0.63 and 1.1 kohm in FM and 2.1 and 5.4 kohm in AM at tt (scratch operating points, schematic).
+With Cm1 at 0.6 pF, fixed rppd zero resistors held at most 49 to 53 degrees of AM phase margin at ff (opamp_ac, schematic), and raising them to what AM needs (about three times) broke the FM margin. Each zero resistor is now a triode device whose gate comes from a diode of the same type biased from the op-amp's own current, so its resistance scales with 1/gm in both modes and across corners. Loop 1 uses a PMOS in its own n-well tied to v1, gated from a PMOS diode in its own well hung below the v1 replica. The replica's sink keeps 0.46 V at ss_cold in FM (opamp_ac zero1_sink_fm_v, extracted core, run A). Loop 2 uses an NMOS on v2 gated one VGS above a replica of v2 at the stage-2 load density. The triode devices read 633 ohm and 1.13 kohm in FM and 2.05 and 5.61 kohm in AM at tt, as 1/gds at the operating point (opamp_ac deck of the filter configuration at tt with the schematic op-amp, on the working tree of commit ffaa550).
 
 ## 10. Faster input pair against the drawn core's phase margin
 
-The 90 um input pair of attempts 2 and 3 held 57.7 degrees of FM phase margin at ff_cold on the schematic but 52.0 on the extracted core (signoff run of signoff/opamp.toml), below the specification's 55. The pair is 60 um now, which reads 60.1 degrees extracted at ff_cold. The filter figures of attempt 3 are therefore not those of the committed design. The committed design's figures come from the sign-off runs named in the README.
+The 90 um input pair of attempts 2 and 3 held 57.7 degrees of FM phase margin at ff_cold on the schematic but 52.0 on the extracted core (signoff run of signoff/opamp.toml), below the specification's 55. The pair is 60 um now, which reads 59.98 degrees extracted at ff_cold with the output stage as drawn in note 17 (runs/merge_open_loop.csv). The filter figures of attempt 3 are therefore not those of the committed design, whose figures come from the sign-off runs named in the README.
 
-## 11. AM open loop as numerical noise
+## 11. AM open loop read as numerical noise
 
-On the extracted core the AM open loop at ss_cold read a 141 degree phase margin at 33 MHz. The gain and phase above 10 MHz jumped by several dB and hundreds of degrees from point to point. The extraction hangs floating wire nodes on 1e15 ohm to ground, and at one eighth of the bias the AC matrix lost its precision. With `.option rshunt=1e12` in both op-amp benches the same corner reads 83.2 degrees at 108 MHz and the FM figures do not move.
+On an earlier extraction of the core the AM open loop at ss_cold read a 141 degree phase margin at 33 MHz, with gain and phase above 10 MHz jumping by several dB and hundreds of degrees from point to point. `.option rshunt=1e12` in both op-amp benches and the model's block decks made it read 83.2 degrees at 108 MHz, and the AM margin was taken to have failed on two floating extraction nodes that the netlist ties to ground through 1e15 ohm. That reading was wrong. The two nodes are the bodies of the rppd zero resistors xrm1 and xrm2, which the extraction hangs on 1e15 ohm on purpose so that the matrix is not singular, and nothing floats.
+
+The case does not reproduce on the present core. Without rshunt, opamp_ac at ss_cold read 83.13 degrees of AM phase margin on Magic's per-finger netlist and on the merged one alike, equal to the figure with rshunt (signoff sim of both op-amp configurations on the core before the output-stage repair of note 17). With that repair it reads 82.69 degrees on both (runs/merge_open_loop.csv). The rshunt option was removed from every deck.
 
 ## 12. out_p headroom at A2's swing limit
 
@@ -114,3 +116,23 @@ The model takes each integrator's settling as one exponential at the op-amp's un
 | 3       | the single pole alone                                               | -0.09% | -0.02%  | +0.14% | +0.51%  |
 
 The table gives the model's f0 error against the ring. The step residues are of the order of 1% and of either sign, because the op-amp's response rings through its final value near the end of the 10.7 ns window, so a single step amplitude and start does not stand for the steps of the running loop. Attempt 3 is kept. It misses the 0.5% of model_f0 only at ff_cold, where the ring reads 10.644 MHz and Q 25.8 (section 8) and the single-pole model 10.699 MHz and Q 20.4. The model does not describe what makes the transistor filter's f0 fall 0.5% at ff_cold and ss_hot. The step residues stay printed by the model bench (residue1_pct and residue2_pct) for the datasheet.
+
+## 16. Extracted core three times slower than its schematic
+
+Magic writes one device a finger, so the drawn core came out as 203 MOS against the schematic's 23, and every filter bench that simulates it ran two to three times longer than on the schematic. CI took 79 to 87 minutes, most of it in fm_ring, fm_tone and am_ring.
+
+The benches now simulate a netlist in which each device's parallel fingers (same nets, length and finger width) are one instance with `m`, built by layout/merge_fingers.py from Magic's netlist under `make extraction`. Junction areas are summed onto the instance's own drain and source nets, every wiring capacitor is kept, and devices with all four terminals on one net are dropped. Three traps were met on the way. The merged devices must keep `pre_layout=0`, or the kit's pre-layout estimates return and the unity-gain frequency reads about 21% low. One device a group with `ng` instead of `m` moved the unity-gain frequency by up to 4% and the phase margin by up to 1.3 degrees at the cold corners, because the kit's model treats a multi-finger device differently from separate fingers. Magic gives some dummy fingers an area of zero, which makes the kit compute its own areas and ignore the others, so such fingers only merge among themselves.
+
+Merged with `m`, the open loop equals the per-finger one to the fifth digit at every corner, at 3 s of CPU against 10 s (runs/merge_open_loop.csv), and fm_ring at tt took 416 s against 862 s per finger and 355 s on the schematic, with Q 22.904 against 22.912 (runs/merge_ring.csv, same reltol of 1e-4 as the configuration).
+
+The kit scales its threshold and mobility spread by 1/sqrt(m w l), so `m` keeps those as for separate fingers, but it draws the width and length spread once for all copies. Near minimum length that overstates the spread of the merged devices, and the op-amp's offset over the ten fixed-seed samples spreads twice as wide as per finger. The merged netlist must not understate the quiescent current's spread either, which the bias and replica devices set. Those nine devices stay one instance a finger and come first, in Magic's order, and a per-finger netlist with the same order (make extraction writes both) draws the same values for them in each sample. Against that paired netlist the merged one spreads 2.1 times as wide in offset and 1.5 times in quiescent current, and it also spreads wider than Magic's own order (runs/merge_spread.csv). The filter's mismatch rows therefore see the merged devices' length and width spread overstated.
+
+## 17. Output-stage current through single cuts
+
+The output stage carries about 2 mA a device in FM (2.07 mA at tt and 2.18 mA at ff_cold, schematic operating points). As first drawn, each drain strip reached its 0.8 um Metal2 track through one Via1, and each Metal3 trunk took a track through one Via2 cut, so about 1.4 mA ran along one track into one cut. The kit's layout-rules document gives no current densities. Its process specification does (SG13G2 Process Specification, section 2.15), at 105 C only, and the paths are held to those figures, which are stricter than the 85 C ones would be. Every drain strip now has two or three Via1 cuts, the out_n tracks are 1.4 um wide, every track meets its trunk through a full Via2 array, and out, vdda and vss each have two 1.6 um trunks, one at each end of the output rows, so that no single cut or track carries a row's whole current. The out trunks no longer cross the input pair and the tail. The datasheet's layout section lists every path against its figure.
+
+load2 had no dummies, so xload2_d sat at both ends of its row while the xout_n fingers that copy it sit between gates. Dummy fingers at both ends of load2 cost 0.8 to 1.4% of unity-gain frequency and up to 0.5 degrees of phase margin at the four corners, almost all of the change. A dummy order that put the dummies on v2 instead of d2 kept the unity-gain frequency but lost 0.76 degrees of FM margin at ff_cold, the tightest corner, and was not kept. Cm1 and its resistor moved beside xrz1. The core grew from 6,106 to 6,261 um2 (signoff run of signoff/opamp.toml before and after, layout branch of commits d7d5286 to 2879b0d).
+
+## 18. Clock bench started by the transient fallback
+
+At ss_cold, ss_hot and ff_cold the operating point of clock_phases failed gmin stepping and source stepping, and ngspice reached it only through its transient fallback. The sign-off noted that a node could float or be unsettled there. The clock generator's cross-coupled NANDs have one state with the clock input low, and nodesets on every generator node at that state now give the operating point directly or after dynamic gmin stepping at every corner. The phase figures did not move (0.3996 ns of minimum non-overlap at ff_cold before and after, in a scratch configuration holding only that bench).
