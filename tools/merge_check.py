@@ -100,7 +100,9 @@ def simulate(config, bench, corner, folder, samples=0, schematic=False, at=None)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sim.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     print(f"{Path(config).stem:26} {bench:9} {corner:8} {time.monotonic() - started:6.0f} s", flush=True)
-    if result.returncode != 0:
+    # signoff sim also exits 1 when a row is missed, which a record keeps;
+    # a run that printed no figures, or an ngspice error, fails below
+    if result.returncode not in (0, 1) or "ngspice: Error" in result.stdout:
         raise CheckError(f"{config} {bench} {corner}: signoff sim exited {result.returncode}")
     cpu = children_cpu(result.stdout)
 
@@ -111,6 +113,9 @@ def simulate(config, bench, corner, folder, samples=0, schematic=False, at=None)
         if post.exists():
             found |= figures_of(post)
         runs[log.parent.name] = found
+    empty = [name for name, found in runs.items() if not found]
+    if empty:
+        raise CheckError(f"{config} {bench} {corner}: no figure printed in {', '.join(empty)}")
     expected = 1 + samples
     if len(runs) != expected:
         raise CheckError(f"{config} {bench} {corner}: {len(runs)} run folders, expected {expected}")
