@@ -22,7 +22,7 @@ help:
 	@echo "make merge-check   merged against per-finger extraction: open loop, mismatch spread,"
 	@echo "                   FM ring time, into runs/"
 	@echo "make pins          clock and range thresholds, iref pin voltage, supply current at"
-	@echo "                   3.6 V, into runs/"
+	@echo "                   3.6 V and the section's area estimate, into runs/"
 	@echo "make model-records model bench at every corner, then responses, intermodulation,"
 	@echo "                   mismatch spread and the cascade budget into runs/"
 	@echo "make clean         remove build/"
@@ -132,6 +132,7 @@ merge-check: setup cells layout extraction
 # Pin levels and currents for the datasheet
 pins: setup cells layout extraction
 	$(PYTHON) tools/pins.py
+	$(PYTHON) tools/area.py
 
 clean:
 	rm -rf build
