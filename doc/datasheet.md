@@ -228,9 +228,39 @@ One section alone is 524 kHz wide in FM and 22.3 kHz in AM at tt. The second sec
 
 ## 10. Layout
 
-The op-amp core is drawn by `layout/purif_opamp.py` and measures 62.9 by 97.1 µm. It is DRC clean and LVS matched in run A. The input pair is common-centroid with dummies, the mirrors are interdigitated, and the Miller capacitors sit beside their zero resistors. Every N+ area lies within 5.78 µm of a substrate tie, and no wide-metal space is short.
+The op-amp core is drawn by `layout/purif_opamp.py` and measures 64.5 by 97.1 µm (6,261 µm²). It is DRC clean and LVS matched. The input pair is common-centroid with dummies at both ends, the mirrors are interdigitated, load2 has dummies at both ends so that xload2_d sits between gates like the xout_n fingers that copy it, and each Miller capacitor sits beside its zero resistor. The gate-centroid offset between the two sides of the input pair, load1 and load2 reads 0 µm on the GDS against a bound of 0.08 µm, a tenth of the finger pitch. Every N+ area lies within 5.78 µm of a substrate tie, and no wide-metal space is short. The figures are those of `signoff run signoff/opamp.toml` in the CI run of section 4.1.
 
 ![Op-amp core](opamp_layout.png)
+
+The high-current paths of the output stage are sized against the DC current densities of the SG13G2 Process Specification (section 2.15, given at 105 C, which is stricter than the 85 C operating limit). Each path below is held to its figure with the whole current of its row or stage flowing through it alone (2.2 mA for the stage, 2.84 mA for a supply trunk, the largest quiescent currents over the corners), and the margin is the allowed current over that current. Out, vdda and vss each have two trunks, one at each end of the output rows, so the real margins of tracks, crossings and trunks are about twice those listed. The layout script refuses to build when an output-stage track, Via2 crossing or trunk falls below its figure.
+
+| Path          | Layer or via  | Width or cuts             | Current, mA        | Figure                | Margin |
+|---------------|---------------|---------------------------|--------------------|-----------------------|--------|
+| out at xout_n | Contact       | 14 a strip, 16 strips     | 0.0098 a contact   | 0.3 mA a contact      | 30     |
+| out at xout_n | Metal1 strip  | 0.16 µm                   | 0.138              | 0.36 mA at 0.16 µm    | 2.6    |
+| out at xout_n | Via1          | 3 a strip                 | 0.138              | 0.4 mA a cut          | 8.7    |
+| out at xout_n | Metal2 track  | 1.4 µm                    | 2.2                | 2 mA/µm               | 1.27   |
+| out at xout_n | Via2          | 12 at each trunk          | 2.2                | 0.4 mA a cut          | 2.18   |
+| out           | Metal3 trunk  | two of 1.6 µm             | 2.2                | 2 mA/µm               | 1.45   |
+| out at xout_p | Contact       | 17 a strip, 10 strips a row | 0.0065 a contact | 0.3 mA a contact      | 46     |
+| out at xout_p | Metal1 strip  | 0.16 µm                   | 0.11               | 0.36 mA at 0.16 µm    | 3.3    |
+| out at xout_p | Via1          | 2 a strip                 | 0.11               | 0.4 mA a cut          | 7.3    |
+| out at xout_p | Metal2 track  | 0.8 µm, one a row         | 1.1                | 2 mA/µm               | 1.45   |
+| out at xout_p | Via2          | 8 at each trunk           | 1.1                | 0.4 mA a cut          | 2.9    |
+| vss           | Contact       | 14 a strip, 17 strips     | 0.0098 a contact   | 0.3 mA a contact      | 30     |
+| vss           | Metal1 strip  | 0.16 µm                   | 0.138              | 0.36 mA at 0.16 µm    | 2.6    |
+| vss           | Via1          | 3 a strip                 | 0.138              | 0.4 mA a cut          | 8.7    |
+| vss           | Metal2 track  | 1.4 µm                    | 2.2                | 2 mA/µm               | 1.27   |
+| vss           | Via2          | 12 at each trunk          | 2.2                | 0.4 mA a cut          | 2.18   |
+| vss           | Metal3 trunk  | two of 1.6 µm             | 2.84               | 2 mA/µm               | 1.13   |
+| vdda          | Contact       | 17 a strip, 11 strips a row | 0.0065 a contact | 0.3 mA a contact      | 46     |
+| vdda          | Metal1 strip  | 0.16 µm                   | 0.11               | 0.36 mA at 0.16 µm    | 3.3    |
+| vdda          | Via1          | 2 a strip                 | 0.11               | 0.4 mA a cut          | 7.3    |
+| vdda          | Metal2 track  | 0.8 µm, one a row         | 1.1                | 2 mA/µm               | 1.45   |
+| vdda          | Via2          | 8 at each trunk           | 1.1                | 0.4 mA a cut          | 2.9    |
+| vdda          | Metal3 trunk  | two of 1.6 µm             | 2.84               | 2 mA/µm               | 1.13   |
+
+The Via3 and Metal4 link from out to the Miller capacitors carries only their signal current and is not listed.
 
 ## 11. Open items
 
