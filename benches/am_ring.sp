@@ -45,10 +45,10 @@ Rin     vins  vinp  330
 Xdut    vddpin 0 vinp vcmp clkp irefp rngp vout  purif
 Xnext   vout clkp vcmp vddn 0                    next_stage
 
-* reltol 3e-4 as in fm_ring, for a third of the run time. The largest step
-* stays at 5 ns: at 20 ns the run stopped on the supply inductor with a time
+* reltol 3e-4 and KLU as in fm_ring. The largest step stays at 5 ns: at 20 ns,
+* or at a reltol of 1e-3, the run stopped on the supply inductor with a time
 * step too small.
-.option reltol=3e-4
+.option reltol=3e-4 klu
 
 .control
 set num_threads=1

@@ -46,8 +46,10 @@ Xdut    vddpin 0 vinp vcmp clkp irefp rngp vout  purif
 Xnext   vout clkp vcmp vddn 0                    next_stage
 
 * A reltol of 3e-4 moves f0 by 0.01% and Q by 0.15% against the
-* configuration's 1e-4 and saves a third of the run.
-.option reltol=3e-4
+* configuration's 1e-4 and saves a third of the run. KLU factors the matrix
+* several times faster than the default solver at ss_cold, with the same time
+* points and iterations.
+.option reltol=3e-4 klu
 
 .control
 set num_threads=1

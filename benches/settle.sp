@@ -47,6 +47,10 @@ Rin     vins  vinp  330
 Xdut    vddpin 0 vinp vcmp clkp irefp rngp vout  purif
 Xnext   vout clkp vcmp vddn 0                    next_stage
 
+* KLU factors the whole filter's matrix several times faster than the default
+* solver at ss_cold, with the same time points and iterations.
+.option klu
+
 .control
 set num_threads=1
 save v(vout) v(xdut.vg1) v(xdut.v2) v(xdut.vg2) v(xdut.x1) v(vcmp) v(xdut.p1e) v(xdut.p2e) v(vins) v(vcms)
