@@ -12,13 +12,16 @@
 * signs. Their half sum holds the signal and their half difference the supply
 * response, without the start-up ring, which is a hundred times the supply
 * response when the fit window (tfit, given to tone_post.py) opens.
+* The window opens at 1.1 us because the ring's frequency drifts while the
+* tone's envelope builds up (10.74 to 10.81 MHz at tt), which one damped
+* sinusoid does not describe. Its 81 samples separate tone and ring up to Q 28.
 .param fclk   = 42.8meg
 .param tclk   = {1/fclk}
 .param ftone  = 10.7meg
 .param tramp  = 200n
 .param ton    = 0.2u
-.param tfit   = 0.5u
-.param tstop  = 2.2u
+.param tfit   = 1.1u
+.param tstop  = 3.0u
 .param signal = 25m
 .param ripple = 10m
 
@@ -53,17 +56,20 @@ Rin     vins  vinp  330
 Xdut    vddpin 0 vinp vcmp clkp irefp rngp vout  purif
 Xnext   vout clkp vcmp vddn 0                    next_stage
 
+* The 0.5 ns step limit is kept for the simulation's sake, not the fit's: at
+* 2 ns the supply response moved by 2.4% (tt, 2.2 us records), although the
+* run took only 2% fewer points, because the switch edges set the step.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
-tran 0.1n 2.2u 0 0.5n
+tran 0.1n 3.0u 0 0.5n
 wrdata tone_plus.dat v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
 alterparam ripple = -10m
 reset
 save v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
-tran 0.1n 2.2u 0 0.5n
+tran 0.1n 3.0u 0 0.5n
 wrdata tone_minus.dat v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
 .endc
 .end

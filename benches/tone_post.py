@@ -51,8 +51,9 @@ def measure(arguments):
     # Signal in the half sum, supply response in the half difference. The
     # stimuli and v2 are fitted at the output's pole, because a small ring
     # beside a large tone leaves its pole poorly determined. The output's
-    # supply response gets its own pole: its onset also carries the vdda and
-    # vddsw filters, and at the output's pole it left 8% of its RMS unfitted.
+    # supply response gets its own pole: it rides on the signal's settling
+    # trajectory, and at the output's pole it left 3.8% of its RMS unfitted
+    # from 1.1 us at tt.
     output = fit_tone_ring(instants, half(VOUT, +1), frequency)
     pole = (output.radius, output.angle)
     vin = fit_tone_ring(instants, half(VIN, +1), frequency, pole)
@@ -68,8 +69,8 @@ def measure(arguments):
 
 def main():
     parser = argparse.ArgumentParser(description="Tone figures from $SIGNOFF_DIR/tone_*.dat")
-    parser.add_argument("--start-us", type=float, default=0.5,
-                        help="fit window start (us), once the bias and vcm filter have settled")
+    parser.add_argument("--start-us", type=float, default=1.1,
+                        help="fit window start (us), once the ring no longer drags the filter's f0")
     parser.add_argument("--frequency-mhz", type=float, default=10.7, help="tone frequency (MHz)")
     arguments = parser.parse_args()
     return report("tone_post", lambda: measure(arguments))

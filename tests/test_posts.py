@@ -86,7 +86,7 @@ def test_ring_post_rejects_unknown_mode(tmp_path):
 TONE_NAMES = ["time", "v(vout)", "v(vinp)", "v(vddpin)", "v(p1)", "v(v2)"]
 
 
-def write_tones(folder, frequency=10.7e6, start=0.5e-6, periods=100, skew=0.0):
+def write_tones(folder, frequency=10.7e6, start=1.1e-6, periods=129, skew=0.0):
     """Signal gain 20 (26.02 dB), supply gain 0.5 (PSR 32.04 dB), v2 at 1.5 times vout.
 
     Both runs share a start-up ring of 0.6 V at the filter's pole, over a hundred
