@@ -114,3 +114,19 @@ The model takes each integrator's settling as one exponential at the op-amp's un
 | 3       | the single pole alone                                               | -0.09% | -0.02%  | +0.14% | +0.51%  |
 
 The table gives the model's f0 error against the ring. The step residues are of the order of 1% and of either sign, because the op-amp's response rings through its final value near the end of the 10.7 ns window, so a single step amplitude and start does not stand for the steps of the running loop. Attempt 3 is kept. It misses the 0.5% of model_f0 only at ff_cold, where the ring reads 10.644 MHz and Q 25.8 (section 8) and the single-pole model 10.699 MHz and Q 20.4. The model does not describe what makes the transistor filter's f0 fall 0.5% at ff_cold and ss_hot. The step residues stay printed by the model bench (residue1_pct and residue2_pct) for the datasheet.
+
+## 16. Tone fits against a drifting ring
+
+Run A (note 14) gave no fm_tone figure at tt or ff_cold. Two transients of 5 us at tt (extracted op-amp, the bench's stimuli, run outside the sign-off) showed the cause. By 0.5 us the vdda rail, vcmf and the bias node ib1 were within 0.3, 0.85 and 0.3 mV of their final values, and vddsw within 14 mV, settling with 73 ns to under 0.2 mV by 0.8 us. None of these is left in the window. The filter's own ring is: it starts at 0.65 V beside the 0.50 V tone, and its frequency rises from 10.74 MHz at 0.7 us to 10.81 MHz at 1.8 us while the tone's envelope builds up. With a 5 mV tone the same start-up ring stays at 10.70 MHz and Q 23, as fm_ring reads. One damped sinusoid fitted to the drifting ring takes part of the tone, and the supply response, which rides on the same trajectory, carries an onset ring near 10.95 MHz. From 0.5 us that record left 2.2% of its RMS.
+
+The following table gives the figures read from windows of the 5 us records against the last microsecond of the same records (26.01 dB and 30.9 dB, ring under 1 mV).
+
+| Window (us) | Samples | Gain error (dB) | PSR error (dB) | Supply residual |
+|-------------|---------|-----------------|----------------|-----------------|
+| 0.5 to 2.2  | 73      | refused         | refused        | 2.23%           |
+| 0.7 to 2.2  | 64      | +0.37           | -0.01          | 1.20%           |
+| 0.9 to 3.0  | 90      | +0.05           | -0.16          | 1.11%           |
+| 1.1 to 3.0  | 81      | 0.00            | -0.15          | 1.01%           |
+| 1.3 to 3.0  | 72      | -0.02           | -0.11          | 0.86%           |
+
+The window now opens at 1.1 us and both transients run to 3.0 us. The 81 samples keep the noise gain of the tone below 37 for Q up to 28 and f0 up to 1.5% off 10.7 MHz, where 73 samples reach 53. The tone-fit tests check both levels over that range at the bench's sample count, and fail a record ten samples shorter at Q 28. A ring that drifts as at tt from 0.5 us is accepted by the fit with 0.41 dB of error, which stays a listed miss of the tests; the window, not the fit, keeps it out. The step limit stays at 0.5 ns, because at 2 ns the supply response of the 2.2 us records moved by 2.4% while the run took only 2% fewer points.
