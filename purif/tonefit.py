@@ -14,6 +14,8 @@ MAX_INFLATION   = 50.0   # tone variance over that of a lone tone in the same no
 MAX_TONE_ERROR  = 0.007  # standard error of the tone amplitude over the amplitude (0.06 dB)
 EXPLAINED       = 1e-7   # plain-fit residual over the record's RMS that leaves no ring
 RING_PARAMETERS = 7      # tone 2, constant 1, ring amplitude 2, pole 2
+ALIASED         = 0.01   # harmonic column norm left beside the others, below which it is dropped
+MAX_HARMONIC    = 0.05   # second harmonic over the tone, above which it is taken for a limit cycle
 
 
 @dataclass
@@ -37,6 +39,21 @@ def _tone_columns(instants, frequency):
     return np.column_stack((np.cos(omega_t), np.sin(omega_t), np.ones(len(omega_t))))
 
 
+def _steady_columns(instants, frequency):
+    """Tone and constant, then the second harmonic as far as the sampling leaves it distinct.
+
+    A clocked circuit's even-order products of a tone at a quarter of the
+    clock all land on half the clock, where they make one column.
+    """
+    columns = _tone_columns(instants, frequency)
+    omega_t = 4 * np.pi * frequency * instants
+    for harmonic in (np.cos(omega_t), np.sin(omega_t)):
+        left = harmonic - columns @ np.linalg.lstsq(columns, harmonic, rcond=None)[0]
+        if np.linalg.norm(left) > ALIASED * np.linalg.norm(harmonic):
+            columns = np.column_stack((columns, harmonic))
+    return columns
+
+
 def _rms(values):
     return float(np.sqrt(np.mean(values ** 2)))
 
@@ -53,10 +70,10 @@ def _record(instants, samples):
     return instants, x
 
 
-def _plain(instants, x, frequency):
-    design = _tone_columns(instants, frequency)
+def _plain(instants, x, frequency, columns=_tone_columns):
+    design = columns(instants, frequency)
     coefficients, _, rank, _ = np.linalg.lstsq(design, x, rcond=None)
-    if rank < 3:
+    if rank < design.shape[1]:
         raise WaveformError(f"tone at {frequency:.6g} Hz is not resolved by these samples")
     return coefficients, _rms(x - design @ coefficients)
 
@@ -92,8 +109,9 @@ def _variance(tone, index, pole, direction, free):
 
 
 def _annihilated_pole(x, omega):
-    """Ring pole from a predictor on the record with the tone and constant filtered out."""
-    notch = np.convolve([1.0, -1.0], [1.0, -2 * np.cos(omega), 1.0])
+    """Ring pole from a predictor on the record with the tone, its harmonic and constant filtered out."""
+    notch = np.convolve(np.convolve([1.0, -1.0], [1.0, -2 * np.cos(omega), 1.0]),
+                        [1.0, -2 * np.cos(2 * omega), 1.0])
     ring = np.convolve(x, notch, mode="valid")
     design = np.column_stack((ring[1:-1], ring[:-2]))
     (a1, a2), _, rank, _ = np.linalg.lstsq(design, ring[2:], rcond=None)
@@ -103,13 +121,13 @@ def _annihilated_pole(x, omega):
 
 
 def fit_tone_ring(instants, samples, frequency, pole=None):
-    """Fit the tone, a constant and one damped sinusoid, or fail.
+    """Fit the tone, a constant, the tone's second harmonic and one damped sinusoid, or fail.
 
     The ring's pole is searched for unless pole = (radius, angle a sample) is given,
     for example the output's pole when fitting a stimulus that the filter loads.
     """
     instants, x = _record(instants, samples)
-    coefficients, plain_residual = _plain(instants, x, frequency)
+    coefficients, plain_residual = _plain(instants, x, frequency, _steady_columns)
     spread = _rms(x - np.mean(x))
     if plain_residual <= EXPLAINED * spread:
         return _tone(coefficients, len(x), plain_residual)
@@ -118,7 +136,8 @@ def fit_tone_ring(instants, samples, frequency, pole=None):
 
     period = float(np.median(np.diff(instants)))
     index = np.rint((instants - instants[0]) / period)
-    tone = _tone_columns(instants, frequency)
+    tone = _steady_columns(instants, frequency)
+    steady = tone.shape[1]
 
     free = pole is None
     if free:
@@ -134,10 +153,14 @@ def fit_tone_ring(instants, samples, frequency, pole=None):
     fit = _tone(coefficients, len(x), _rms(residual))
     if not fit.amplitude > 0:
         raise WaveformError(f"no tone at {frequency / 1e6:.6g} MHz in the record")
+    harmonic = float(np.linalg.norm(coefficients[3:steady]))
+    if harmonic > MAX_HARMONIC * fit.amplitude:
+        raise WaveformError(f"second harmonic of {harmonic * 1e3:.3g} mV beside a tone of "
+                            f"{fit.amplitude * 1e3:.3g} mV, more than distortion gives")
     log_radius, angle = pole
     fit.radius = float(np.exp(log_radius))
     fit.angle = float(angle)
-    fit.ring_amplitude = float(np.hypot(*coefficients[3:5]))
+    fit.ring_amplitude = float(np.hypot(*coefficients[steady:steady + 2]))
     ring_mhz = angle / (2 * np.pi * period) / 1e6
 
     if fit.residual > MAX_RESIDUAL * spread:
@@ -153,7 +176,7 @@ def fit_tone_ring(instants, samples, frequency, pole=None):
     if fit.inflation > MAX_INFLATION:
         raise WaveformError(f"{len(x)} samples are too few to separate the tone from a ring "
                             f"at {ring_mhz:.4g} MHz (noise gain {fit.inflation:.3g})")
-    parameters = RING_PARAMETERS if free else RING_PARAMETERS - 2
+    parameters = (RING_PARAMETERS if free else RING_PARAMETERS - 2) + steady - 3
     error = fit.residual * np.sqrt(variance * len(x) / (len(x) - parameters))
     if error > MAX_TONE_ERROR * fit.amplitude:
         raise WaveformError(f"tone amplitude uncertain by {100 * error / fit.amplitude:.3g}% "

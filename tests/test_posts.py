@@ -89,6 +89,8 @@ TONE_NAMES = ["time", "v(vout)", "v(vinp)", "v(vddpin)", "v(p1)", "v(v2)"]
 def write_tones(folder, frequency=10.7e6, start=1.1e-6, periods=129, skew=0.0):
     """Signal gain 20 (26.02 dB), supply gain 0.5 (PSR 32.04 dB), v2 at 1.5 times vout.
 
+    The output carries 3 mV of the tone's second harmonic besides.
+
     Both runs share a start-up ring of 0.6 V at the filter's pole, over a hundred
     times the supply response. Before start the output follows other poles.
     """
@@ -108,7 +110,8 @@ def write_tones(folder, frequency=10.7e6, start=1.1e-6, periods=129, skew=0.0):
         startup = 0.6 * np.exp(log_radius * n) * np.cos(theta * n + 0.8)
         startup[clock.instants < start] = 0.3 * np.cos(1.1 * n[clock.instants < start])
         onset = sign * 2e-3 * np.exp(log_radius * n) * np.cos(theta * n + 2.0)
-        output = 0.5 * held + sign * 0.005 * np.cos(2 * np.pi * frequency * clock.instants)
+        harmonic = 0.003 * np.cos(4 * np.pi * frequency * clock.instants + 0.3)
+        output = 0.5 * held + harmonic + sign * 0.005 * np.cos(2 * np.pi * frequency * clock.instants)
         vout = clock.held(1.65 + output + startup + onset, np.full(periods, 1.65))
         v2 = clock.held(1.65 - 0.75 * held - 0.8 * startup, np.full(periods, 1.65))
         delay = skew if sign < 0 else 0.0

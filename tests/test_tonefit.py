@@ -228,6 +228,19 @@ def test_fit_tone_ring_slow_corner_ring():
     assert db_error(fit, 4.4e-3) < 0.1
 
 
+@pytest.mark.parametrize("frequency", [FTONE, 10.5e6])
+def test_fit_tone_ring_second_harmonic(frequency):
+    # Even-order products of the tone, 0.47% of it as at ff_cold, which a
+    # quarter-clock tone puts on half the clock
+    instants = START + (np.arange(bench_count()) + 0.3) / FS
+    values = (1.65 + tone(instants, 0.57, 0.7, frequency) + tone(instants, 2.7e-3, 0.4, 2 * frequency)
+              + damped(len(instants), 10.75e6, 28, FS, 0.22, 2.0)
+              + 0.2e-3 * np.random.default_rng(3).standard_normal(len(instants)))
+    fit = fit_tone_ring(instants, values, frequency)
+    assert fit.amplitude == pytest.approx(0.57, rel=2e-3)
+    assert fit.residual < 0.3e-3
+
+
 def test_fit_tone_ring_phase_sign():
     instants, values = samples(60, 0.2, 0.4, 10.6e6, 20, phase=-1.2)
     assert fit_tone_ring(instants, values, FTONE).phase == pytest.approx(-1.2, abs=1e-6)
@@ -292,6 +305,33 @@ def test_fit_tone_ring_rejects_growing_ring():
     growing = 0.3 * 1.01 ** np.arange(60) * np.cos(1.5 * np.arange(60))
     with pytest.raises(WaveformError, match="does not decay"):
         fit_tone_ring(instants, 1.65 + tone(instants, 0.2, 0.5) + growing, FTONE)
+
+
+def test_fit_tone_ring_rejects_limit_cycles():
+    # A toggle at half the clock, 10% of the tone, and a sustained oscillation
+    # beside the tone
+    instants, values = samples(bench_count(), 0.5, 0.25, 10.75e6, 22, noise=0.2e-3)
+    toggle = 0.05 * (-1.0) ** np.arange(len(values))
+    with pytest.raises(WaveformError, match="second harmonic"):
+        fit_tone_ring(instants, values + toggle, FTONE)
+
+    instants, values = samples(bench_count(), 0.5, 0.0, 10.75e6, 22, noise=0.2e-3)
+    oscillation = 0.1 * np.cos(2 * np.pi * 10.9e6 * instants + 0.3)
+    with pytest.raises(WaveformError, match="does not decay"):
+        fit_tone_ring(instants, values + oscillation, FTONE)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a sustained 0.1 V oscillation at 10.9 MHz "
+                   "beside 0.25 V of decaying ring is fitted as one ring of Q 35, and the tone "
+                   "reads 0.19 dB low with a residual of 0.86% of the record's RMS")
+def test_fit_tone_ring_limit_cycle_beside_ring_reads_right_or_fails():
+    instants, values = samples(bench_count(), 0.5, 0.25, 10.75e6, 22, noise=0.2e-3)
+    oscillation = 0.1 * np.cos(2 * np.pi * 10.9e6 * instants + 0.3)
+    try:
+        fit = fit_tone_ring(instants, values + oscillation, FTONE)
+    except WaveformError:
+        return
+    assert db_error(fit, 0.5) < 0.1
 
 
 def test_fit_tone_ring_rejects_short_record():
