@@ -153,7 +153,7 @@ def fit_tone_ring(instants, samples, frequency, pole=None):
     fit = _tone(coefficients, len(x), _rms(residual))
     if not fit.amplitude > 0:
         raise WaveformError(f"no tone at {frequency / 1e6:.6g} MHz in the record")
-    harmonic = float(np.linalg.norm(coefficients[3:steady]))
+    harmonic = float(np.max(np.abs(tone[:, 3:steady] @ coefficients[3:steady]), initial=0.0))
     if harmonic > MAX_HARMONIC * fit.amplitude:
         raise WaveformError(f"second harmonic of {harmonic * 1e3:.3g} mV beside a tone of "
                             f"{fit.amplitude * 1e3:.3g} mV, more than distortion gives")
