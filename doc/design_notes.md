@@ -117,16 +117,31 @@ The table gives the model's f0 error against the ring. The step residues are of 
 
 ## 16. Tone fits against a drifting ring
 
-Run A (note 14) gave no fm_tone figure at tt or ff_cold. Two transients of 5 us at tt (extracted op-amp, the bench's stimuli, run outside the sign-off) showed the cause. By 0.5 us the vdda rail, vcmf and the bias node ib1 were within 0.3, 0.85 and 0.3 mV of their final values, and vddsw within 14 mV, settling with 73 ns to under 0.2 mV by 0.8 us. None of these is left in the window. The filter's own ring is: it starts at 0.65 V beside the 0.50 V tone, and its frequency rises from 10.74 MHz at 0.7 us to 10.81 MHz at 1.8 us while the tone's envelope builds up. With a 5 mV tone the same start-up ring stays at 10.70 MHz and Q 23, as fm_ring reads. One damped sinusoid fitted to the drifting ring takes part of the tone, and the supply response, which rides on the same trajectory, carries an onset ring near 10.95 MHz. From 0.5 us that record left 2.2% of its RMS.
+Run A (note 14) gave no fm_tone figure at tt or ff_cold. Two transients of 5 us at tt, ff_cold and ss_cold (extracted op-amp, the bench's stimuli, run outside the sign-off) showed three causes.
 
-The following table gives the figures read from windows of the 5 us records against the last microsecond of the same records (26.01 dB and 30.9 dB, ring under 1 mV).
+At tt the rails and bias are not the cause. By 0.5 us vdda, vcmf and the bias node ib1 were within 0.3, 0.85 and 0.3 mV of their final values, and vddsw within 14 mV, settling with 73 ns to under 0.2 mV by 0.8 us. The filter's own ring is the cause: it starts at 0.65 V beside the 0.50 V tone, and its frequency rises from 10.74 MHz at 0.7 us to 10.81 MHz at 1.8 us while the tone's envelope builds up. With a 5 mV tone the same start-up ring stays at 10.70 MHz and Q 23, as fm_ring reads. One damped sinusoid fitted to the drifting ring takes part of the tone, and the supply response, which rides on the same trajectory, carries an onset ring near 10.95 MHz. From 0.5 us that record left 2.2% of its RMS.
+
+At ff_cold the tone's second harmonic, which the clock folds onto half its rate, is 0.47% of the 569 mV tone (2.7 mV) and about 1% of the supply response. It was left in the residual and took the supply fit's standard error to 0.82%.
+
+The following table gives the figures read at tt from windows of the 5 us records against their last 2.5 us (25.99 dB, 30.89 dB). The residual is the fit's, with the second harmonic below.
 
 | Window (us) | Samples | Gain error (dB) | PSR error (dB) | Supply residual |
 |-------------|---------|-----------------|----------------|-----------------|
-| 0.5 to 2.2  | 73      | refused         | refused        | 2.23%           |
-| 0.7 to 2.2  | 64      | +0.37           | -0.01          | 1.20%           |
-| 0.9 to 3.0  | 90      | +0.05           | -0.16          | 1.11%           |
-| 1.1 to 3.0  | 81      | 0.00            | -0.15          | 1.01%           |
-| 1.3 to 3.0  | 72      | -0.02           | -0.11          | 0.86%           |
+| 0.5 to 2.2  | 73      | refused         | refused        | 2.17%           |
+| 0.7 to 2.2  | 64      | +0.38           | +0.06          | 0.99%           |
+| 0.9 to 3.0  | 90      | +0.06           | -0.10          | 1.07%           |
+| 1.1 to 3.0  | 81      | +0.01           | -0.09          | 0.99%           |
+| 1.3 to 3.0  | 72      | -0.01           | -0.05          | 0.85%           |
 
-The window now opens at 1.1 us and both transients run to 3.0 us. The 81 samples keep the noise gain of the tone below 37 for Q up to 28 and f0 up to 1.5% off 10.7 MHz, where 73 samples reach 53. The tone-fit tests check both levels over that range at the bench's sample count, and fail a record ten samples shorter at Q 28. A ring that drifts as at tt from 0.5 us is accepted by the fit with 0.41 dB of error, which stays a listed miss of the tests; the window, not the fit, keeps it out. The step limit stays at 0.5 ns, because at 2 ns the supply response of the 2.2 us records moved by 2.4% while the run took only 2% fewer points.
+The window now opens at 1.1 us and both transients run to 3.0 us. The 81 samples keep the noise gain of the tone below 40 for Q up to 28 and f0 up to 1.5% off 10.7 MHz, where 73 samples reach 53. The fit carries the second harmonic as one more column and refuses a harmonic above 5% of the tone, which a toggling limit cycle would give. The tone-fit tests check both levels over that range at the bench's sample count and fail a record ten samples shorter at Q 28. A ring that drifts as at tt from 0.5 us is accepted by the fit with 0.41 dB of error, and a sustained oscillation beside a decaying ring with 0.19 dB; both stay listed misses of the tests. The step limit stays at 0.5 ns, because at 2 ns the supply response of the 2.2 us records moved by 2.4% while the run took only 2% fewer points.
+
+The following table gives the sign-off figures of the new bench (signoff sim, one corner each, extracted op-amp with merged fingers) with the CPU time of each run.
+
+| Corner  | Gain (dB) | PSR (dB) | vout (mV) | v2/vout | CPU (min) |
+|---------|-----------|----------|-----------|---------|-----------|
+| tt      | 26.00     | 30.80    | 496.7     | 1.015   | 19.4      |
+| ss_cold | refused   | refused  | refused   | refused | 37.2      |
+| ss_hot  | 26.55     | 32.39    | 536.2     | 1.029   | 16.9      |
+| ff_cold | 27.14     | 25.82    | 569.1     | 1.012   | 21.5      |
+
+The ff_cold figures agree with the last 2.5 us of its 5 us records within 0.01 dB of gain and 0.11 dB of PSR. At ss_cold the fit refuses the supply record, rightly: its supply response grows from 4.8 mV at 2.0 us to 6.8 mV at 4.8 us, while the signal's envelope rises only from 445 to 506 mV, and its transient decays with a Q of 60 to 175 near 10.71 MHz. The 5 us records read 26.2 dB of gain, v2/vout 1.024 and 28.2 to 29.4 dB of PSR from windows in their last 2.5 us, but the supply response has not settled there. The bench costs 95 minutes of CPU over the four corners, against about 40 for the target of 10 minutes a corner. That target cannot be met by this method: two records of the 74 samples that Q 28 needs take about 11 minutes at tt even with no start-up at all.
