@@ -123,7 +123,7 @@ Magic writes one device a finger, so the drawn core came out as 203 MOS against 
 
 The benches now simulate a netlist in which each device's parallel fingers (same nets, length and finger width) are one instance with `m`, built by layout/merge_fingers.py from Magic's netlist under `make extraction`. Junction areas are summed onto the instance's own drain and source nets, every wiring capacitor is kept, and devices with all four terminals on one net are dropped. Three traps were met on the way. The merged devices must keep `pre_layout=0`, or the kit's pre-layout estimates return and the unity-gain frequency reads about 21% low. One device a group with `ng` instead of `m` moved the unity-gain frequency by up to 4% and the phase margin by up to 1.3 degrees at the cold corners, because the kit's model treats a multi-finger device differently from separate fingers. Magic gives some dummy fingers an area of zero, which makes the kit compute its own areas and ignore the others, so such fingers only merge among themselves.
 
-Merged with `m`, the open loop equals the per-finger one to the fifth digit at every corner, at 3 s of CPU against 10 s (runs/merge_open_loop.csv), and fm_ring at tt took 416 s against 862 s per finger and 355 s on the schematic, with Q 22.904 against 22.912 (runs/merge_ring.csv, same reltol of 1e-4 as the configuration).
+Merged with `m`, the open loop equals the per-finger one to the fifth digit at every corner, at 3.4 s of CPU against 10.5 s at tt (runs/merge_open_loop.csv). fm_ring at tt took 258 s of CPU against 555 s per finger and 227 s on the schematic, with Q 22.879 against 22.880 per finger (runs/merge_ring.csv, the bench as committed). In a first run at the configuration's reltol of 1e-4 and the default solver the three took 416, 862 and 355 s.
 
 The kit scales its threshold and mobility spread by 1/sqrt(m w l), so `m` keeps those as for separate fingers, but it draws the width and length spread once for all copies. Near minimum length that overstates the spread of the merged devices, and the op-amp's offset over the ten fixed-seed samples spreads twice as wide as per finger. The merged netlist must not understate the quiescent current's spread either, which the bias and replica devices set. Those nine devices stay one instance a finger and come first, in Magic's order, and a per-finger netlist with the same order (make extraction writes both) draws the same values for them in each sample. Against that paired netlist the merged one spreads 2.1 times as wide in offset and 1.5 times in quiescent current, and it also spreads wider than Magic's own order (runs/merge_spread.csv). The filter's mismatch rows therefore see the merged devices' length and width spread overstated.
 
