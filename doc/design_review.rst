@@ -379,9 +379,13 @@ the next revision of the design. Their rows name what covers them today.
    * - G12
      - medium
      - fm_psr, fm_gain and a2_swing had no figure at tt and ff_cold.
-     - Records and fits that give a figure at every corner for Q from 16 to
-       28 and f0 up to 1.5% off.
-     - fm_tone at every corner, tests/test_tonefit.py
+     - Records of 3 us with the fit window from 1.1 us, and a fit that
+       carries the tone's folded second harmonic, tested for Q from 16 to 28
+       and f0 up to 1.5% off. tt, ss_hot and ff_cold now give figures. At
+       ss_cold the supply response near f0 still grows after 5 us, the fit
+       refuses it, and the three rows stay pending there.
+     - fm_tone at every corner (pending at ss_cold), tests/test_tonefit.py,
+       design notes section 19
    * - G13
      - medium
      - The bench's next-section stand-in draws less in-band current from the

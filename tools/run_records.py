@@ -46,12 +46,15 @@ def figures_of(path):
 def printed(folder):
     """Every bench run of the spec check: bench, run name, figures."""
     runs = []
-    for log in sorted((folder / "spec").glob("*/*/run.log")):
-        found = figures_of(log)
-        post = log.with_name("post.log")
-        if post.exists():
-            found |= figures_of(post)
-        runs.append((log.parent.parent.name, log.parent.name, found))
+    for run in sorted(path for path in (folder / "spec").glob("*/*") if path.is_dir()):
+        # a deck writes run.log and its post script post.log, a command bench command.log
+        logs = [run / name for name in ("run.log", "post.log", "command.log") if (run / name).exists()]
+        if not logs:
+            raise RecordError(f"{run}: no log")
+        found = {}
+        for log in logs:
+            found |= figures_of(log)
+        runs.append((run.parent.name, run.name, found))
     if not runs:
         raise RecordError(f"{folder}: no bench run under spec/")
     return runs

@@ -15,9 +15,9 @@ The signal path runs through two op-amp integrators in a loop. The op-amps and b
  | bias    |--ib1--+             +--ib2--+      | clockgen     |--p1 p1e p2 p2e
  +---------+       |             |              +--------------+   and complements
                    v             v
- vin--[Cin]--->( A1, C1 )--v1--[Cb]-->( A2, C2 )--v2--+
+ vin--[Cin]--->( A1, C1 )-vout-[Cb]-->( A2, C2 )--v2--+
               ^   ^ [Cq] damping |                    |
-              |   +--------------+--> vout            |
+              |   +--------------+--> vout pin        |
               +--------------[Cf]---------------------+
 ```
 
@@ -32,53 +32,94 @@ The signal path runs through two op-amp integrators in a loop. The op-amps and b
 | range | in        | CMOS                 | high selects FM bias, low AM bias     |
 | vout  | out       | vcm ± 0.5 V          | bandpass output (A1)                  |
 
-## 2. Results
+## 2. Integration
 
-The figures below come from one whole `signoff run signoff/purif.toml` of commit 3d4d139 on a clean clone (run A of 2026-12-25, four corners and ten fixed-seed mismatch samples at tt). Every filter bench in that run simulates the op-amp core extracted from its layout, with the other blocks as schematics. The schematic column is from `signoff sim --schematic` runs of the same circuits at tt. The value table of run A is `runs/values_3d4d139.csv`. The model rows come from run M, `make model-records` on commit 76bbd49, whose circuits equal those of 3d4d139: the model bench at the four corners, with its block simulations and FM ring on the extracted op-amp (`runs/model_corners.csv`). Run B, the whole CI run of commit d7b7211 on a clean clone, reproduced run A's value table line for line, and its model rows equal run M's (`runs/values_d7b7211.csv`). It ends SIGNOFF OPEN, with every failed item on the pending list.
+The section is one subcircuit. Its netlist needs the generated capacitor arrays, the vdda filter and the four leaf cells, and the op-amp can be its schematic or the merged extraction that `make extraction` writes to `build/merged/purif_opamp.spice`.
+
+    .include cells/purif_caps.spice
+    .include cells/purif_vdda.spice
+    .include cells/purif_opamp.spice
+    .include cells/purif_tgate.spice
+    .include cells/purif_clockgen.spice
+    .include cells/purif_bias.spice
+    .include cells/purif.spice
+    Xfilter vdd vss vin vcm clk iref range vout purif
+
+The pin levels below come from `make pins` (`runs/pins.csv`, commit 4e255fb, clock generator and bias as schematics) at the four corners and at tt with a 3.6 V supply. The clock and range pins drive gates directly and need rail-to-rail CMOS levels.
+
+| Pin or figure                             | tt, 3.3 V | ss_cold, 3.0 V | ss_hot, 3.0 V | ff_cold, 3.6 V | tt, 3.6 V |
+|-------------------------------------------|-----------|----------------|---------------|----------------|-----------|
+| clk input threshold, V                    | 1.46      | 1.32           | 1.38          | 1.54           | 1.58      |
+| range level for the FM bias within 1%, V  | ≥ 2.56    | ≥ 2.27         | ≥ 2.22        | ≥ 2.93         | ≥ 2.85    |
+| range level for the AM bias within 1%, V  | ≤ 0.44    | ≤ 0.55         | ≤ 0.42        | ≤ 0.44         | ≤ 0.44    |
+| iref pin voltage at 20 µA, V              | 0.92      | 0.98           | 0.95          | 0.88           | 0.92      |
+
+The range pin must therefore be driven within 0.67 V of vdd for FM and below 0.42 V for AM. The iref source must hold 20 µA into the pin with at most 0.98 V across it. The benches drive clk with 0.3 ns edges in FM (2 ns in AM) through 50 ohm, iref through 1 Mohm and 0.5 pF, range through 1 kohm and vin through 330 ohm.
+
+The vcm pin is assumed to come from a 100 ohm source, and the section holds 10 pF on the pin. The switches return their charge to the pin, so in FM it carries a switching current of 37 µA RMS about a mean of 2 µA at tt, and 26 to 39 µA RMS over the corners (FM ring of the CI run). Q depends on the impedance of that source, and every figure here holds for 100 ohm only.
+
+The supply current in FM is listed below. The corner figures come from the FM ring of the CI run named in section 3, and the 3.6 V figure at tt from `make pins`.
+
+| Corner           | Supply current, mA | Power, mW |
+|------------------|--------------------|-----------|
+| tt, 3.3 V        | 5.89               | 19.38     |
+| ss_cold, 3.0 V   | 5.47               | 16.38     |
+| ss_hot, 3.0 V    | 5.58               | 16.70     |
+| ff_cold, 3.6 V   | 6.22               | 22.36     |
+| tt, 3.6 V        | 6.14               | 22.07     |
+
+The output is loaded in every bench by a copy of the next section's input: its 28-unit (700 fF) sampling capacitor, four unit switches and their own clock generator, with the far plate returned to vcm in both phases. A real second section also draws its in-band integrating current from the shared vcm pin, which this load leaves out.
+
+The section's area is estimated at 0.64 mm² (`make pins`, `runs/area.csv`): 0.62 mm² of MIM decoupling on vdda, vddsw, vcm and vcmf, 0.004 mm² of capacitor units and two drawn op-amp cores of 6,261 µm² each. Switches, clock generator, bias, resistors and routing are not counted, because only the op-amp core is drawn.
+
+## 3. Results
+
+The figures below come from run C, `.ci/run` on a clean clone of commit 2a157f1 with `../shared` beside it and an empty HOME: one whole `signoff run` of each configuration, four corners and ten fixed-seed mismatch samples at tt. Every filter bench simulates the op-amp core as its extraction with parallel fingers merged, and the clock generator, switches and bias as schematics. The value tables are `runs/values_purif_2a157f1.csv` and `runs/values_opamp_2a157f1.csv`, and every figure the benches printed is in `runs/figures_purif_2a157f1.csv` and `runs/figures_opamp_2a157f1.csv`. The filter configuration ends SIGNOFF OPEN, with every failed item on the pending list, and the op-amp configuration SIGNOFF PASS.
 
 The rows of the specification stand as follows.
 
-| Row (specification)    | Limit               | Schematic, tt | Extracted, tt | Extracted, worst corner        | State   |
-|------------------------|---------------------|---------------|---------------|--------------------------------|---------|
-| main_tt, FM f0         | 10.5395–10.8605 MHz | 10.704        | 10.703        | (tt only)                      | met     |
-| fm_f0, FM f0           | 10.5395–10.8605 MHz | 10.704        | 10.703        | 10.644 at ff_cold              | met     |
-| fm_f0_mismatch         | 10.5395–10.8605 MHz | not run       | 10.698 to 10.741 over 10 samples | (tt only)   | met     |
-| fm_q, FM Q             | 16–24               | 22.64         | 22.77         | 25.78 at ff_cold               | pending |
-| am_f0, AM f0           | 450.45–459.55 kHz   | 454.13        | 454.08        | 453.94 at ff_cold              | met     |
-| fm_psr                 | at least 20 dB      | no figure     | no figure     | 32.07 at ss_hot, none at tt and ff_cold | pending |
-| fm_power               | at most 20 mW       | 19.38         | 19.38         | (tt only)                      | met     |
-| opamp_ugf, into 2 pF   | at least 150 MHz    | 301.7         | 366.5         | 274.7 at ss_hot                | met     |
-| opamp_pm_fm            | at least 55 deg     | 68.4          | 68.1          | 59.8 at ff_cold                | met     |
-| opamp_pm_am            | at least 55 deg     | 78.7          | 81.1          | 75.5 at ff_cold                | met     |
-| model_f0               | at most 0.5%        | (model)       | 0.09%         | 0.51% at ff_cold               | pending |
-| fm_dr (stretch)        | at least 60 dB      | (model)       | 48.1 (model)  | 47.7 at ss_hot (model)         | missed  |
-| am_power (stretch)     | at most 1.5 mW      | 2.72          | 2.72          | (tt only)                      | missed  |
+| Row (specification)  | Limit               | tt           | Worst corner                     | State   |
+|----------------------|---------------------|--------------|----------------------------------|---------|
+| main_tt, FM f0       | 10.5395–10.8605 MHz | 10.701       | (tt only)                        | met     |
+| fm_f0, FM f0         | 10.5395–10.8605 MHz | 10.701       | 10.644 at ff_cold                | met     |
+| fm_f0_mismatch       | 10.5395–10.8605 MHz | 10.678 to 10.712 over 10 samples | (tt only)    | met     |
+| fm_q, FM Q           | 16–24               | 22.88        | 25.88 at ff_cold                 | pending |
+| am_f0, AM f0         | 450.45–459.55 kHz   | 454.09       | 453.92 at ff_cold                | met     |
+| fm_psr               | at least 20 dB      | 31.12        | 25.84 at ff_cold, none at ss_cold | pending |
+| fm_power             | at most 20 mW       | 19.38        | (tt only)                        | met     |
+| opamp_ugf, into 2 pF | at least 150 MHz    | 362.7        | 272.4 at ss_hot                  | met     |
+| opamp_pm_fm          | at least 55 deg     | 67.8         | 59.7 at ff_cold                  | met     |
+| opamp_pm_am          | at least 55 deg     | 80.6         | 75.1 at ff_cold                  | met     |
+| model_f0             | at most 0.5%        | 0.078%       | 0.514% at ff_cold                | pending |
+| fm_dr (stretch)      | at least 60 dB      | 48.2 (model) | 47.8 at ss_hot (model)           | missed  |
+| am_power (stretch)   | at most 1.5 mW      | 2.72         | (tt only)                        | missed  |
 
-The op-amp core alone, in `signoff run signoff/opamp.toml` of run A, is DRC clean and LVS matched, and on its extraction reads a unity-gain frequency of 278.8 to 480.9 MHz, an FM phase margin of 60.0 to 73.3 degrees and an AM phase margin of 75.7 to 83.1 degrees over the four corners. Its own LU.b measurement reads at most 5.78 um from a substrate tie, and no wide-metal space is short (smallest margin 0.06 um). That configuration ends SIGNOFF PASS, and its value table is `runs/values_opamp_3d4d139.csv`. The core measures 62.9 by 97.1 um (6,106 um2).
+The op-amp core alone, in `signoff run signoff/opamp.toml` of run C, is DRC clean and LVS matched, and on its extraction reads a unity-gain frequency of 276.4 to 475.2 MHz, an FM phase margin of 60.0 to 72.8 degrees and an AM phase margin of 75.3 to 82.7 degrees over the four corners. The gate-centroid offset of the input pair and of both mirrors is 0 µm, no N+ area lies more than 5.78 µm from a substrate tie, and no wide-metal space is short (smallest margin 0.06 µm). The core measures 64.5 by 97.1 µm (6,261 µm²). On the schematic, fm_ring at tt reads 10.705 MHz, Q 22.59 and 19.38 mW against 10.701 MHz, Q 22.88 and 19.38 mW on the merged extraction (`make merge-check`, `runs/merge_ring.csv`).
 
-The project adds rows of its own. Their state in run A is listed below.
+The project adds rows of its own. Their state in run C is listed below.
 
-| Row (own)              | Limit               | Schematic, tt | Extracted, tt | Extracted, worst corner        | State   |
-|------------------------|---------------------|---------------|---------------|--------------------------------|---------|
-| clock_nonoverlap_min   | at least 0.3 ns     | (schematic block) | 0.540     | 0.400 at ff_cold               | met     |
-| clock_nonoverlap_max   | at most 0.8 ns      | (schematic block) | 0.578     | 0.775 at ss_hot                | met     |
-| clock_lead_min         | at least 0.2 ns     | (schematic block) | 0.257     | 0.210 at ff_cold               | met     |
-| clock_lead_max         | at most 0.4 ns      | (schematic block) | 0.299     | 0.381 at ss_hot                | met     |
-| fm_gain, centre gain   | 24–28 dB            | no figure     | no figure     | 26.07 at ss_cold, none at ff_cold | pending |
-| a2_swing, v2 over vout | at most 1.2         | no figure     | no figure     | 1.028 at ss_hot, none at ff_cold  | pending |
-| zero1_sink_fm          | at least 0.2 V      | 0.911         | 0.911         | 0.462 at ss_cold               | met     |
-| zero1_sink_am          | at least 0.2 V      | 1.755         | 1.755         | 1.265 at ss_cold               | met     |
-| zero2_source_fm        | at least 0.2 V      | 1.112         | 1.112         | 0.644 at ss_hot                | met     |
-| zero2_source_am        | at least 0.2 V      | 1.785         | 1.785         | 1.301 at ss_cold               | met     |
-| outp_headroom          | at least 0.1 V      | 0.329         | 0.329         | 0.141 at ss_hot                | met     |
-| fm_q_mismatch          | 16–24               | not run       | 21.74 to 22.94 over 10 samples | (tt only)     | met     |
-| fm_power_mismatch      | at most 20 mW       | not run       | 18.65 to 20.11 over 10 samples | (tt only)     | pending |
-| a1_settling            | within 0.3%         | +0.14         | +0.07         | -0.55 at ff_cold               | pending |
-| a2_settling            | within 0.3%         | -0.76         | -0.51         | +0.70 at ss_hot                | pending |
-| x1_release_v1          | within 1 mV/V       | 0.57          | 0.36          | -1.74 at ss_hot                | pending |
-| x1_release_v2          | within 1 mV/V       | 0.11          | 0.10          | -1.10 at ss_hot                | pending |
+| Row (own)              | Limit               | tt             | Worst corner                   | State   |
+|------------------------|---------------------|----------------|--------------------------------|---------|
+| clock_nonoverlap_min   | at least 0.3 ns     | 0.540          | 0.400 at ff_cold               | met     |
+| clock_nonoverlap_max   | at most 0.8 ns      | 0.578          | 0.775 at ss_hot                | met     |
+| clock_lead_min         | at least 0.2 ns     | 0.257          | 0.210 at ff_cold               | met     |
+| clock_lead_max         | at most 0.4 ns      | 0.299          | 0.381 at ss_hot                | met     |
+| fm_gain, centre gain   | 24–28 dB            | 25.98          | 27.15 at ff_cold, none at ss_cold | pending |
+| a2_swing, v2 over vout | at most 1.2         | 1.015          | 1.029 at ss_hot, none at ss_cold  | pending |
+| zero1_sink_fm          | at least 0.2 V      | 0.911          | 0.462 at ss_cold               | met     |
+| zero1_sink_am          | at least 0.2 V      | 1.755          | 1.265 at ss_cold               | met     |
+| zero2_source_fm        | at least 0.2 V      | 1.112          | 0.644 at ss_hot                | met     |
+| zero2_source_am        | at least 0.2 V      | 1.785          | 1.301 at ss_cold               | met     |
+| outp_headroom          | at least 0.1 V      | 0.329          | 0.141 at ss_hot                | met     |
+| fm_q_mismatch          | 16–24               | 21.95 to 23.46 over 10 samples | (tt only)      | met     |
+| fm_power_mismatch      | at most 20 mW       | 18.43 to 19.83 over 10 samples | (tt only)      | met     |
+| a1_settling            | within 0.3%         | +0.03          | -0.57 at ff_cold               | pending |
+| a2_settling            | within 0.3%         | -0.53          | +0.66 at ss_hot                | pending |
+| x1_release_v1          | within 1 mV/V       | +0.35          | -1.73 at ss_hot                | pending |
+| x1_release_v2          | within 1 mV/V       | +0.11          | -1.13 at ss_hot                | pending |
+| pair_centroid, load1_centroid, load2_centroid | at most 0.08 µm | 0 | (geometry)          | met     |
 
-The plots show the step rings at tt from run A. The dots are the samples at the end of phase 1 that the ring fit reads, and the red line is the fitted pole. The layout of the op-amp core is shown below them.
+The plots show the step rings at tt (`make plots` on commit 4e255fb, whose circuits equal those of run C). The dots are the samples at the end of phase 1 that the ring fit reads, and the red line is the fitted pole. The layout of the op-amp core is shown below them.
 
 ![FM ring at tt](doc/fm_ring_tt.png)
 
@@ -86,42 +127,54 @@ The plots show the step rings at tt from run A. The dots are the samples at the 
 
 ![Op-amp core](doc/opamp_layout.png)
 
-The model's centre frequency agrees with the transistor ring within 0.5% at three corners and misses by 0.51% at ff_cold, the corner where the ring also reads Q 25.8 against the model's 20.4 (design notes, section 15). Its dynamic range of about 48 dB, from kT/C and an estimate of the op-amp's noise, misses the 60 dB stretch.
+FM Q misses at ff_cold (25.88), and the settling and x1-release rows miss at the corners named. The review of the drawn core found that the vcm reference is split between the switches, which return their charge to the pin, and the op-amps, which take the filtered vcmf. The difference at release cancels part of the damping, and A2 has not finished its step when Cf samples it. Both are open design work. The tone fit gives gain, supply rejection and A2 swing at tt, ss_hot and ff_cold, and refuses the ss_cold record, whose supply response near f0 still grows after 5 µs (design notes, section 19). The model's centre frequency agrees with the transistor ring within 0.5% at three corners and misses by 0.514% at ff_cold, where the ring's Q of 25.9 is furthest from the model's 20.4. Everything not met stands in `signoff/pending` with its reason.
 
-FM Q misses at ff_cold, where both op-amps end their phase short, while at ss_hot they end long. The feedforward doublet's balance moves with the corner, and three recorded attempts (design notes, section 8) did not hold it with one Cm2. The tone fit refuses the fm_tone records at tt and ff_cold, so the gain and supply-rejection rows have no figure there (section 14 of the design notes gives the figures read from a later window). Supply power at tt is 19.38 mW against a design target of 19 mW, and one of the ten mismatch samples reads 20.11 mW. Everything not met or not built stands in `signoff/pending` with its reason.
+The shortest bench of each block was also run at the crossings of the specification's ranges (`make crossings`, `runs/crossings.csv`, made on the working tree of commit 3d4d139, before the output-stage layout repair and the merged extraction, and not run again since).
 
-The shortest bench of each block was also run at the crossings of the specification's ranges (`make crossings`, `runs/crossings.csv`, made on the working tree of commit 3d4d139 with its circuits unchanged). The op-amp and clock rows hold in every case, and the settle rows miss in the same way as at the corners.
-
-## 3. Getting started
+## 4. Getting started
 
 The project needs the installed `signoff` command, ngspice 45, KLayout (its program and its Python module), Magic and Netgen, and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs the Python packages and the Debian packages it uses.
 
-The main job is the FM ring at the typical corner. It installs the Python packages, builds the generated capacitor netlist and the op-amp layout, extracts the layout and prints f0 and Q. fm_ring at tt took 17 minutes on one core inside run A, which kept all 8 cores busy. The extracted op-amp's fingers are separate devices, which makes the whole-filter benches about three times slower than on the schematic:
+The main job is the FM ring at the typical corner. It installs the Python packages, builds the generated capacitor netlist and the op-amp layout, extracts the layout, merges its parallel fingers and prints f0 and Q. The ring itself takes about 4.3 minutes of CPU on one core:
 
     make ring
 
-The test command runs the pytest suite (about 15 seconds) and then `signoff run` on each configuration in `signoff/`. Run B, `.ci/run` on a clean clone of commit d7b7211, took 87 minutes (5,236 s) on 8 cores with nothing else running:
+The test command runs the pytest suite (about 25 seconds) and then `signoff run` on each configuration in `signoff/`:
 
     make test
 
-`make help` lists the other targets: one bench at one corner (`make bench BENCH=settle CORNER=ss_hot`), the layout and its picture, and the records that are too long for CI (`make model-records`, `make crossings`, `make psr-paths CORNER=tt`, results in `runs/`). `make model-records` runs the model bench at the four corners, four at a time, and took 33 minutes in run M, while a sign-off run of the planted faults shared the 8 cores.
+Run C, `time bash .ci/run` on a clean clone of commit 2a157f1 on 8 cores, took 27.8 minutes of wall time and 174.6 minutes of CPU (user time). pytest took 24 s, and the filter's benches ran eight at a time.
 
-## 4. Sign-off
+`make help` lists the other targets: one bench at one corner (`make bench BENCH=settle CORNER=ss_hot`), the layout, its extraction and its picture, and the records that are too long for CI, with their results in `runs/`: `make model-records`, `make merge-check`, `make pins`, `make plots`, `make crossings` and `make psr-paths CORNER=tt`.
 
-The project needs the installed `signoff` command, which is not part of this repository (see `signoff help`). It judges the benches against the locked limits in `signoff/purif.limits.toml` and `signoff/opamp.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which `.ci/run` prints before the tests.
+## 5. Sign-off
 
-## 5. Files
+The project needs the installed `signoff` command, which is not part of this repository (see `signoff help`). It judges the benches against the locked limits in `signoff/purif.limits.toml` and `signoff/opamp.limits.toml`. The last line of a run decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints before the tests.
+
+Both configurations simulate the op-amp core as its extraction with each device's parallel fingers merged into one instance with `m`, which `make extraction` builds from Magic's per-finger netlist (design notes, section 16). The bias and replica devices stay one instance a finger. The merged netlist's open loop equals the per-finger one to the fifth digit at every corner, and it overstates the mismatch of the merged devices, because the kit draws their width and length spread once for all copies: the op-amp's offset spreads 2.1 times and its quiescent current 1.5 times as wide as on the per-finger netlist over the ten fixed-seed samples (`runs/merge_open_loop.csv`, `runs/merge_spread.csv`). The filter's mismatch rows carry that overstatement.
+
+## 6. Tests
+
+The pytest suite holds the measurements that the benches use (ring fit, tone fit, settling, clock phases, centroid and kit-rule measurements on drawn layouts, finger merging, waveform reading) and the model, each on synthetic inputs with known answers. It has 369 passing cases and three listed misses, which are marked xfail and stay in the suite:
+
+| Test                                                          | Listed miss                                                                                       |
+|---------------------------------------------------------------|---------------------------------------------------------------------------------------------------|
+| test_fit_tone_ring_reads_right_or_fails (early, supply level) | with the ring on the tone's own frequency, the free-pole fit at the supply level reads 0.105 dB off at 68 samples, 1.75 times the 0.06 dB standard error that the fit accepts |
+| test_fit_tone_ring_chirp_from_early_window_reads_right_or_fails | a ring whose frequency drifts as at tt from a 0.5 µs window start is accepted with 0.41 dB of error; the bench's 1.1 µs window keeps it out |
+| test_fit_tone_ring_limit_cycle_beside_ring_reads_right_or_fails | a sustained oscillation beside a decaying ring is fitted as one ring of Q 35, and the tone reads 0.19 dB low |
+
+## 7. Files
 
 The files are laid out as follows.
 
 | Path               | Contents                                                          |
 |--------------------|-------------------------------------------------------------------|
 | `cells/`           | one hand-written SPICE subcircuit a block; `purif_caps.spice` is generated by `purif_caps.py` |
-| `layout/`          | klayout.db script of the op-amp core and its picture script        |
+| `layout/`          | klayout.db script of the op-amp core, its picture script, the finger-merging script and the per-finger extraction configuration |
 | `benches/`         | ngspice decks and their post scripts                              |
-| `purif/`           | biquad model and cascade budget; ring fit, tone fit, settling, clock-phase, kit-rule and waveform code used by the benches |
+| `purif/`           | biquad model and cascade budget; ring fit, tone fit, settling, clock-phase, centroid, kit-rule and waveform code used by the benches |
 | `signoff/`         | sign-off configuration, locked limits and the pending list        |
 | `tests/`           | pytest suite, its input cases and the planted faults              |
 | `tools/`           | longer records outside CI                                         |
-| `runs/`            | results of those records                                          |
+| `runs/`            | results of those records, and the value tables and printed figures of sign-off runs |
 | `doc/`             | datasheet and its plots, design review table and design notes     |

@@ -66,11 +66,12 @@ The figures of this datasheet hold under the conditions below. The benches feed 
 | process corners | tt at 3.3 V and 27 C; ss at 3.0 V and -20 C or 85 C; ff at 3.6 V and -20 C |
 | clock           | 0.3 ns edges in FM, 2 ns in AM, through 50 ohm                             |
 | iref            | 20 µA, source of 1 Mohm and 0.5 pF                                         |
-| vcm             | vdd/2 through 100 ohm                                                      |
+| vcm             | vdd/2 through 100 ohm, the only source impedance characterised             |
 | vin             | through 330 ohm, at most ±25 mV for the rated output                       |
-| range           | through 1 kohm                                                             |
+| range           | through 1 kohm, within 0.67 V of vdd for FM and below 0.42 V for AM        |
+| vout load       | next section's input: 700 fF sampling capacitor and four unit switches     |
 
-Gate stress. The clock generator, its drivers and the bias range switches swing their gates from vss to vddsw. These devices are at least 0.6 µm (NMOS) and 0.5 µm (PMOS) long, the length condition of the kit's 3.3 V gate rating. At a 3.6 V supply the highest gate voltage in the FM ring bench is 3.50 V at ff_cold, 6% over that rating (schematic clock generator, model bench run of commit 76bbd49). The vddsw filter's drop keeps it below the 3.6 V supply. No regulator is included, because the supply range ends at 3.6 V.
+Gate stress. The clock generator, its drivers and the bias range switches swing their gates from vss to vddsw. These devices are at least 0.6 µm (NMOS) and 0.5 µm (PMOS) long, the length condition of the kit's 3.3 V gate rating. At a 3.6 V supply the highest gate voltage in the FM ring bench is 3.50 V at ff_cold, 6% over that rating (run C). The vddsw filter's drop keeps it below the 3.6 V supply. No regulator is included, because the supply range ends at 3.6 V.
 
 ## 4. Electrical characteristics
 
@@ -78,36 +79,36 @@ Gate stress. The clock generator, its drivers and the bias range switches swing 
 
 Each figure below names its view and its run. The runs are the following.
 
-| Run | What was run                                                                                                                                                                                                                    |
-|-----|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| A   | `signoff run signoff/purif.toml` and `signoff/opamp.toml` of commit 3d4d139 on a clean clone, four corners and ten fixed-seed mismatch samples at tt; the op-amp core extracted from its layout, the other blocks as schematics |
-| S   | `signoff sim --schematic` of the same circuits at tt, every block as a schematic                                                                                                                                                |
-| M   | `make model-records` on commit 76bbd49 (circuits equal to 3d4d139): the model bench at the four corners, whose block simulations and FM ring use the extracted op-amp core, with the model of commit 485cea5                    |
-| B   | `.ci/run` on a clean clone of commit d7b7211: run A's value table again, line for line, and the model rows of run M                                                                                                             |
+| Run | What was run                                                                                                                                                                          |
+|-----|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| C   | `.ci/run` on a clean clone of commit 2a157f1: `signoff run` of both configurations, four corners and ten fixed-seed mismatch samples at tt (`runs/values_*_2a157f1.csv`, `runs/figures_*_2a157f1.csv`) |
+| M   | `make model-records` on commit 4e255fb, whose circuits equal those of run C: the model bench at the four corners with its block simulations and FM ring (`runs/model_*.csv`)       |
+| P   | `make pins` and `make merge-check` on commit 4e255fb (`runs/pins.csv`, `runs/area.csv`, `runs/merge_*.csv`)                                                                           |
 
-The model figures are the section's pole and its gain at the pole, from the block simulations of the same corner. The model's noise includes an estimate of the op-amp's noise from `.noise`, because ngspice has no periodic noise analysis.
+Every transistor figure simulates the op-amp core as its extraction with parallel fingers merged, and the clock generator, switches and bias as schematics (view "extracted"). The merged netlist overstates the mismatch of the merged op-amp devices (section 6). The model figures are the section's pole and its gain at the pole, from the block simulations of the same corner, and the model's noise includes an estimate of the op-amp's noise from `.noise`, because ngspice has no periodic noise analysis.
 
 ### 4.2 FM range
 
 The FM figures are listed below, with the minimum, typical (tt) and maximum over the four corners.
 
-| Parameter                 | Limit              | View                    | Min    | Typ       | Max    | Run |
-|---------------------------|--------------------|-------------------------|--------|-----------|--------|-----|
-| centre frequency, MHz     | 10.5395 to 10.8605 | extracted               | 10.644 | 10.703    | 10.703 | A   |
-|                           |                    | schematic               |        | 10.704    |        | S   |
-|                           |                    | model                   | 10.663 | 10.693    | 10.699 | M   |
-| model against the ring, % | at most 0.5        | model                   | 0.02   | 0.09      | 0.51   | M   |
-| Q                         | 16 to 24           | extracted               | 21.69  | 22.77     | 25.78  | A   |
-|                           |                    | schematic               |        | 22.64     |        | S   |
-|                           |                    | model                   | 20.39  | 20.42     | 20.64  | M   |
-| centre gain, dB           | 24 to 28           | extracted               | 26.07  | no figure | 26.42  | A   |
-|                           |                    | model                   | 25.92  | 25.93     | 25.99  | M   |
-| supply rejection, dB      | at least 20        | extracted               | 32.07  | no figure | 32.2   | A   |
-|                           |                    | model, op-amp path only | 27.9   | 28.5      | 29.7   | M   |
-| output noise, µV RMS      |                    | model (estimate)        | 1294   | 1388      | 1449   | M   |
-| dynamic range, dB         | 60 (stretch)       | model (estimate)        | 47.7   | 48.1      | 48.7   | M   |
+| Parameter                 | Limit              | View                    | Min    | Typ    | Max    | Run |
+|---------------------------|--------------------|-------------------------|--------|--------|--------|-----|
+| centre frequency, MHz     | 10.5395 to 10.8605 | extracted               | 10.644 | 10.701 | 10.701 | C   |
+|                           |                    | schematic               |        | 10.705 |        | P   |
+|                           |                    | model                   | 10.661 | 10.692 | 10.698 | M   |
+| model against the ring, % | at most 0.5        | model                   | 0.018  | 0.078  | 0.514  | C   |
+| Q                         | 16 to 24           | extracted               | 21.73  | 22.88  | 25.88  | C   |
+|                           |                    | schematic               |        | 22.59  |        | P   |
+|                           |                    | model                   | 20.39  | 20.42  | 20.65  | M   |
+| centre gain, dB           | 24 to 28           | extracted               | 25.98  | 25.98  | 27.15  | C   |
+|                           |                    | model                   | 25.92  | 25.93  | 25.99  | M   |
+| supply rejection, dB      | at least 20        | extracted               | 25.84  | 31.12  | 32.22  | C   |
+|                           |                    | model, op-amp path only | 27.9   | 28.5   | 29.8   | M   |
+| A2 swing over vout        | at most 1.2        | extracted               | 1.012  | 1.015  | 1.029  | C   |
+| output noise, µV RMS      |                    | model (estimate)        | 1282   | 1375   | 1438   | M   |
+| dynamic range, dB         | 60 (stretch)       | model (estimate)        | 47.8   | 48.2   | 48.8   | M   |
 
-The extracted Q misses its limit at ff_cold, where both op-amps end their integrating phase short. The centre gain and supply rejection have figures at ss_cold and ss_hot only, because the tone fit refuses the records at tt and ff_cold (design notes, section 14). From a window started 0.05 µs later the tt records read 26.44 dB of gain and 30.8 dB of supply rejection. The model's f0 agrees with the ring within 0.5% at tt, ss_cold and ss_hot and misses by 0.51% at ff_cold (design notes, section 15). The model's Q does not follow the extracted Q above 20.4, because the model's single-pole settling leaves out what raises Q on transistors.
+The extracted gain, supply rejection and A2 swing are from tt, ss_hot and ff_cold. At ss_cold the tone fit refuses the supply record, because the supply response near f0 still grows after 5 µs, and 5 µs records read 26.2 dB of gain and 28.2 to 29.4 dB of supply rejection there (design notes, section 19). The extracted Q misses its limit at ff_cold. The review of the drawn core traced the excess to the vcm reference, which the switches take at the pin and the op-amps through the vcmf filter, and to A2's step still arriving when Cf samples it. The model's f0 agrees with the ring within 0.5% at tt, ss_cold and ss_hot and misses by 0.514% at ff_cold. The model's Q does not follow the extracted Q, because the model leaves out both causes.
 
 ### 4.3 AM range
 
@@ -115,28 +116,29 @@ The AM figures are listed below.
 
 | Parameter             | Limit            | View             | Min    | Typ    | Max    | Run |
 |-----------------------|------------------|------------------|--------|--------|--------|-----|
-| centre frequency, kHz | 450.45 to 459.55 | extracted        | 453.94 | 454.08 | 454.20 | A   |
-|                       |                  | schematic        |        | 454.13 |        | S   |
+| centre frequency, kHz | 450.45 to 459.55 | extracted        | 453.92 | 454.09 | 454.30 | C   |
 |                       |                  | model            | 454.96 | 454.97 | 454.97 | M   |
-| Q                     |                  | model            | 20.38  | 20.39  | 20.39  | M   |
+| Q                     |                  | extracted        | 20.22  | 20.35  | 20.46  | C   |
+|                       |                  | model            | 20.38  | 20.39  | 20.39  | M   |
 | centre gain, dB       |                  | model            | 25.92  | 25.92  | 25.92  | M   |
-| dynamic range, dB     |                  | model (estimate) | 50.5   | 50.8   | 51.6   | M   |
+| dynamic range, dB     |                  | model (estimate) | 50.5   | 50.9   | 51.7   | M   |
 
 The AM model uses the AM unity-gain frequency from the open-loop simulation, the FM slew rate over eight and the FM noise density, since the step and noise blocks are simulated in FM. The AM clock leaves 274 ns a phase, and the section settles completely. The transistor filter's AM centre sits 0.2% below the model's, which the model does not describe.
 
 ### 4.4 Op-amp
 
-The op-amp figures come from the extracted core in the filter's vdda network with the second op-amp drawing its share. The rows of the specification are held into 2 pF at unity feedback.
+The op-amp figures come from the extracted core in the filter's vdda network with the second op-amp drawing its share. The rows of the specification are held into 2 pF at unity feedback, in `signoff/opamp.toml` on the core alone and in the filter configuration's own op-amp bench.
 
 | Parameter                        | Limit        | View      | Min   | Typ   | Max   | Run            |
 |----------------------------------|--------------|-----------|-------|-------|-------|----------------|
-| unity-gain frequency, FM, MHz    | at least 150 | extracted | 278.8 | 368.4 | 480.9 | A (opamp.toml) |
-| phase margin, FM, deg            | at least 55  | extracted | 60.0  | 68.1  | 73.3  | A (opamp.toml) |
-| phase margin, AM, deg            | at least 55  | extracted | 75.7  | 81.0  | 83.1  | A (opamp.toml) |
-| DC gain, dB                      |              | extracted | 90.0  | 91.3  | 91.6  | M              |
-| slew rate in integrator 1, V/µs  |              | extracted | 320   | 432   | 546   | M              |
-| input noise at 10.7 MHz, nV/√Hz  |              | extracted | 4.09  | 4.85  | 5.88  | M              |
-| supply rejection at 10.7 MHz, dB |              | extracted | 31.2  | 33.4  | 35.6  | M              |
+| unity-gain frequency, FM, MHz    | at least 150 | extracted | 276.4 | 364.5 | 475.2 | C (opamp.toml) |
+| phase margin, FM, deg            | at least 55  | extracted | 60.0  | 67.8  | 72.8  | C (opamp.toml) |
+| phase margin, AM, deg            | at least 55  | extracted | 75.3  | 80.5  | 82.7  | C (opamp.toml) |
+| DC gain, dB                      |              | extracted | 90.0  | 91.3  | 91.6  | C              |
+| slew rate in integrator 1, V/µs  |              | extracted | 322   | 431   | 550   | C (model bench) |
+| input noise at 10.7 MHz, nV/√Hz  |              | extracted | 4.09  | 4.85  | 5.88  | C (model bench) |
+| supply rejection at 10.7 MHz, dB |              | extracted | 31.2  | 33.4  | 35.6  | C              |
+| quiescent current, FM, mA        |              | extracted | 2.47  | 2.67  | 2.85  | C              |
 
 The open-loop response at tt is shown below (run M).
 
@@ -144,7 +146,7 @@ The open-loop response at tt is shown below (run M).
 
 ### 4.5 Own rows
 
-The sign-off also holds the rows below, which guard the clock phases, the zero-resistor gate generators, the output stage's headroom and the integrators' settling. All are from the extracted op-amp with the other blocks as schematics (runs A and B).
+The sign-off also holds the rows below, which guard the clock phases, the zero-resistor gate generators, the output stage's headroom and the integrators' settling (run C).
 
 | Parameter                           | Limit        | Min              | Typ    | Max              |
 |-------------------------------------|--------------|------------------|--------|------------------|
@@ -155,20 +157,21 @@ The sign-off also holds the rows below, which guard the clock phases, the zero-r
 | loop-2 zero gate source, FM, V      | at least 0.2 | 0.644 (ss_hot)   | 1.11   | 1.59 (ff_cold)   |
 | loop-2 zero gate source, AM, V      | at least 0.2 | 1.30 (ss_cold)   | 1.78   | 2.20 (ff_cold)   |
 | out_p margin at A2's swing limit, V | at least 0.1 | 0.141 (ss_hot)   | 0.329  | 0.512 (ff_cold)  |
-| A1 end-of-phase error, %            | within 0.3   | -0.546 (ff_cold) | +0.068 | +0.092 (ss_cold) |
-| A2 end-of-phase error, %            | within 0.3   | -0.509 (tt)      | -0.509 | +0.701 (ss_hot)  |
-| x1 release per volt of v1, mV/V     | within 1     | -1.74 (ss_hot)   | +0.36  | +0.36 (tt)       |
-| x1 release per volt of v2, mV/V     | within 1     | -1.10 (ss_hot)   | +0.10  | +0.10 (tt)       |
+| A1 end-of-phase error, %            | within 0.3   | -0.571 (ff_cold) | +0.028 | +0.081 (ss_cold) |
+| A2 end-of-phase error, %            | within 0.3   | -0.533 (tt)      | -0.533 | +0.657 (ss_hot)  |
+| x1 release per volt of v1, mV/V     | within 1     | -1.73 (ss_hot)   | +0.35  | +0.35 (tt)       |
+| x1 release per volt of v2, mV/V     | within 1     | -1.13 (ss_hot)   | +0.11  | +0.11 (tt)       |
+| gate-centroid offset, pair and mirrors, µm | at most 0.08 | 0         | 0      | 0                |
 
 The settling and x1-release rows miss at the corners shown and stand in the pending list.
 
 ## 5. Frequency response
 
-The model's response of both ranges at the four corners is shown below. The ticks on the FM panel mark the centre frequency of the transistor ring at each corner (run M, extracted op-amp). The full responses are in `runs/model_response.csv`.
+The model's response of both ranges at the four corners is shown below. The ticks on the FM panel mark the centre frequency of the transistor ring at each corner (run M). The full responses are in `runs/model_response.csv`.
 
 ![Model response](model_response.png)
 
-The FM step ring at tt is shown below (run A, extracted op-amp). The dots are the samples at the end of phase 1 that the ring fit reads.
+The FM step ring at tt is shown below (`make plots` on commit 4e255fb, extracted view). The dots are the samples at the end of phase 1 that the ring fit reads.
 
 ![FM ring at tt](fm_ring_tt.png)
 
@@ -178,13 +181,13 @@ The fixed-seed mismatch run of the transistor filter and the model's spread of e
 
 | Figure       | View                   | Samples | Min    | Mean   | Max    | Sigma  | Run |
 |--------------|------------------------|---------|--------|--------|--------|--------|-----|
-| FM f0, MHz   | extracted              | 10      | 10.698 | 10.720 | 10.741 | 0.013  | A   |
-| FM Q         | extracted              | 10      | 21.74  | 22.21  | 22.94  | 0.47   | A   |
-| FM power, mW | extracted              | 10      | 18.65  | 19.27  | 20.11  | 0.46   | A   |
-| FM f0, MHz   | model, capacitors only | 100     | 10.675 | 10.693 | 10.714 | 0.0066 | M   |
-| FM Q         | model, capacitors only | 100     | 20.32  | 20.41  | 20.52  | 0.040  | M   |
+| FM f0, MHz   | extracted              | 10      | 10.678 | 10.699 | 10.712 | 0.0098 | C   |
+| FM Q         | extracted              | 10      | 21.95  | 22.77  | 23.46  | 0.53   | C   |
+| FM power, mW | extracted              | 10      | 18.43  | 19.24  | 19.83  | 0.47   | C   |
+| FM f0, MHz   | model, capacitors only | 100     | 10.675 | 10.692 | 10.713 | 0.0066 | M   |
+| FM Q         | model, capacitors only | 100     | 20.32  | 20.42  | 20.52  | 0.040  | M   |
 
-The transistor samples include device mismatch in the op-amps, switches and bias, and one sample exceeds the 20 mW power limit. The model draws each 25 fF unit with the kit's area mismatch (0.245% a unit) and keeps the op-amp at its tt figures.
+The transistor samples include device mismatch in the op-amps, switches and bias, and every sample meets the 20 mW power limit. In the op-amp core the bias and replica devices are simulated finger by finger, while each other device's fingers form one instance with `m`, for which the kit draws the width and length spread once. That overstates the spread of the merged devices: over the same ten seeds the op-amp's offset spreads 5.9 mV (sigma) on the merged netlist against 2.8 mV on a per-finger netlist that draws the same values for the bias and replica devices, and its quiescent current 0.11 mA against 0.073 mA (run P, `runs/merge_spread.csv`). The model draws each 25 fF unit with the kit's area mismatch (0.245% a unit) and keeps the op-amp at its tt figures.
 
 ## 7. Power
 
@@ -192,10 +195,10 @@ Supply power is taken from the transient of the ring benches through a zero-volt
 
 | Range | Limit            | View      | Power    | Run |
 |-------|------------------|-----------|----------|-----|
-| FM    | at most 20 mW    | extracted | 19.38 mW | A   |
-| AM    | 1.5 mW (stretch) | extracted | 2.72 mW  | A   |
+| FM    | at most 20 mW    | extracted | 19.38 mW | C   |
+| AM    | 1.5 mW (stretch) | extracted | 2.72 mW  | C   |
 
-FM power meets its limit, and the 19 mW design target is not met. The AM stretch is missed.
+FM power meets its limit, and the 19 mW design target is not met. The AM stretch is missed. The supply current at every corner and at 3.6 V is given in the README's integration section.
 
 ## 8. Intermodulation
 
@@ -203,8 +206,8 @@ Two tones of equal output, 100 kHz either side of f0 in FM and 4 kHz in AM, were
 
 | Range | Output peak of the pair | Min IM3                                                | Typ IM3   | Max IM3            |
 |-------|-------------------------|--------------------------------------------------------|-----------|--------------------|
-| FM    | 0.5 V                   | -119.1 dBc (ff_cold)                                   | -91.8 dBc | -71.0 dBc (ss_hot) |
-| FM    | 1.0 V                   | -71.0 dBc (ff_cold)                                    | -55.4 dBc | -38.5 dBc (ss_hot) |
+| FM    | 0.5 V                   | -123.9 dBc (ff_cold)                                   | -91.5 dBc | -71.7 dBc (ss_hot) |
+| FM    | 1.0 V                   | -70.7 dBc (ff_cold)                                    | -55.0 dBc | -38.7 dBc (ss_hot) |
 | AM    | 0.5 and 1.0 V           | no product above the arithmetic floor (below -230 dBc) |           |                    |
 
 The op-amps' own gain nonlinearity and the switches' charge injection are not in the model, so these figures are a bound from slewing alone.
@@ -215,20 +218,20 @@ Two sections in cascade form a fourth-order IF filter. The second section takes 
 
 | Corner  | Range | Gain, dB | Input for 0.5 V at the first output, mV | Second output, V peak | Noise, µV RMS | DR, dB | Supply rejection, dB | -3 dB width, kHz |
 |---------|-------|----------|-----------------------------------------|-----------------------|---------------|--------|----------------------|------------------|
-| tt      | FM    | 22.91    | 25.3                                    | 0.353                 | 1432          | 44.8   | 21.7                 | 337              |
-| ss_cold | FM    | 22.90    | 25.3                                    | 0.353                 | 1335          | 45.4   | 22.9                 | 337              |
-| ss_hot  | FM    | 23.00    | 25.1                                    | 0.354                 | 1500          | 44.5   | 21.1                 | 334              |
-| ff_cold | FM    | 22.90    | 25.3                                    | 0.353                 | 1389          | 45.1   | 22.2                 | 338              |
-| tt      | AM    | 22.90    | 25.3                                    | 0.353                 | 1047          | 47.5   | 21.7                 | 14.4             |
-| ss_cold | AM    | 22.90    | 25.3                                    | 0.353                 | 953           | 48.4   | 22.9                 | 14.4             |
-| ss_hot  | AM    | 22.90    | 25.3                                    | 0.353                 | 1083          | 47.3   | 21.1                 | 14.4             |
-| ff_cold | AM    | 22.90    | 25.3                                    | 0.353                 | 1033          | 47.7   | 22.2                 | 14.4             |
+| tt      | FM    | 22.91    | 25.3                                    | 0.353                 | 1418          | 44.9   | 21.7                 | 337              |
+| ss_cold | FM    | 22.90    | 25.3                                    | 0.353                 | 1322          | 45.5   | 23.0                 | 337              |
+| ss_hot  | FM    | 23.00    | 25.1                                    | 0.354                 | 1488          | 44.5   | 21.2                 | 334              |
+| ff_cold | FM    | 22.90    | 25.3                                    | 0.353                 | 1375          | 45.2   | 22.2                 | 338              |
+| tt      | AM    | 22.90    | 25.3                                    | 0.353                 | 1036          | 47.6   | 21.7                 | 14.4             |
+| ss_cold | AM    | 22.90    | 25.3                                    | 0.353                 | 943           | 48.5   | 23.0                 | 14.4             |
+| ss_hot  | AM    | 22.90    | 25.3                                    | 0.353                 | 1073          | 47.3   | 21.1                 | 14.4             |
+| ff_cold | AM    | 22.90    | 25.3                                    | 0.353                 | 1020          | 47.8   | 22.2                 | 14.4             |
 
 One section alone is 524 kHz wide in FM and 22.3 kHz in AM at tt. The second section's own noise sets the pair's dynamic range, because its signal is 3 dB below the first section's while its integrators carry the same capacitors. The supply rejection counts the op-amp path of both sections in phase, and the switch-driver path is not in the model.
 
 ## 10. Layout
 
-The op-amp core is drawn by `layout/purif_opamp.py` and measures 64.5 by 97.1 µm (6,261 µm²). It is DRC clean and LVS matched. The input pair is common-centroid with dummies at both ends, the mirrors are interdigitated, load2 has dummies at both ends so that xload2_d sits between gates like the xout_n fingers that copy it, and each Miller capacitor sits beside its zero resistor. The gate-centroid offset between the two sides of the input pair, load1 and load2 reads 0 µm on the GDS against a bound of 0.08 µm, a tenth of the finger pitch. Every N+ area lies within 5.78 µm of a substrate tie, and no wide-metal space is short. The figures are those of `signoff run signoff/opamp.toml` in the CI run of section 4.1.
+The op-amp core is drawn by `layout/purif_opamp.py` and measures 64.5 by 97.1 µm (6,261 µm²). It is DRC clean and LVS matched. The input pair is common-centroid with dummies at both ends, the mirrors are interdigitated, load2 has dummies at both ends so that xload2_d sits between gates like the xout_n fingers that copy it, and each Miller capacitor sits beside its zero resistor. The gate-centroid offset between the two sides of the input pair, load1 and load2 reads 0 µm on the GDS against a bound of 0.08 µm, a tenth of the finger pitch. Every N+ area lies within 5.78 µm of a substrate tie, and no wide-metal space is short. The figures are those of `signoff run signoff/opamp.toml` in run C.
 
 ![Op-amp core](opamp_layout.png)
 
@@ -264,4 +267,4 @@ The Via3 and Metal4 link from out to the Miller capacitors carries only their si
 
 ## 11. Open items
 
-The rows that are not met stand in `signoff/pending` with their best figures: FM Q at ff_cold, the FM gain, supply-rejection and A2-swing rows at tt and ff_cold, FM power in one mismatch sample, the integrators' settling and the x1 release at the corners named there, and the model's agreement at ff_cold. The FM dynamic-range and AM power stretch rows are missed.
+The rows that are not met stand in `signoff/pending` with their best figures: FM Q at ff_cold, the FM gain, supply-rejection and A2-swing rows at ss_cold, where the tone fit gives no figure, the integrators' settling and the x1 release at the corners named there, and the model's agreement at ff_cold. The FM dynamic-range and AM power stretch rows are missed. Q depends on the vcm source impedance, and every figure here holds for the 100 ohm source of the benches.

@@ -103,7 +103,7 @@ Six x1 reset switches put seven unit switches on p1e against four on the other p
 
 ## 14. Tone fits refused at tt and ff_cold
 
-In the whole sign-off run of commit 3d4d139 (run A, extracted op-amp) the tone fit refused two of the four fm_tone corners. At tt the supply record left 2.11% of its RMS unexplained from the 0.5 us window start, against the fit's 2% limit. The output's amplitude also reads 523.5, 519.4 and 515.2 mV from starts at 0.5, 0.6 and 0.7 us, so something at tt still settles past 0.5 us, which the fit of one tone, one ring and a constant does not describe. From 0.55 us on the same records read 26.44 dB of gain and 30.8 dB of supply rejection (tone_post.py run by hand on run A's records). At ff_cold Q is 25.8 and the ring sits at 10.73 MHz, and 73 samples are too few to separate it from the tone (noise gain 58 against the limit of 50) from any start. The window start was left at 0.5 us and the record length at 2.2 us, and the rows stay pending with these figures. A longer record would cost CI time where fm_tone is already the longest bench (about 45 minutes for the two records at ss_cold).
+In the whole sign-off run of commit 3d4d139 (run A, extracted op-amp) the tone fit refused two of the four fm_tone corners. At tt the supply record left 2.11% of its RMS unexplained from the 0.5 us window start, against the fit's 2% limit. The output's amplitude also reads 523.5, 519.4 and 515.2 mV from starts at 0.5, 0.6 and 0.7 us, so something at tt still settles past 0.5 us, which the fit of one tone, one ring and a constant does not describe. From 0.55 us on the same records read 26.44 dB of gain and 30.8 dB of supply rejection (tone_post.py run by hand on run A's records). At ff_cold Q is 25.8 and the ring sits at 10.73 MHz, and 73 samples are too few to separate it from the tone (noise gain 58 against the limit of 50) from any start. The window start was left at 0.5 us and the record length at 2.2 us, and the rows stay pending with these figures. A longer record would cost CI time where fm_tone is already the longest bench (about 45 minutes for the two records at ss_cold). Section 19 gives the fix.
 
 ## 15. Model settling against the transistor ring
 
@@ -166,4 +166,13 @@ The following table gives the sign-off figures of the new bench (signoff sim, on
 | ss_hot  | 26.55     | 32.39    | 536.2     | 1.029   | 16.9      |
 | ff_cold | 27.14     | 25.82    | 569.1     | 1.012   | 21.5      |
 
-The ff_cold figures agree with the last 2.5 us of its 5 us records within 0.01 dB of gain and 0.11 dB of PSR. At ss_cold the fit refuses the supply record, rightly: its supply response grows from 4.8 mV at 2.0 us to 6.8 mV at 4.8 us, while the signal's envelope rises only from 445 to 506 mV, and its transient decays with a Q of 60 to 175 near 10.71 MHz. The 5 us records read 26.2 dB of gain, v2/vout 1.024 and 28.2 to 29.4 dB of PSR from windows in their last 2.5 us, but the supply response has not settled there. The bench costs 95 minutes of CPU over the four corners, against about 40 for the target of 10 minutes a corner. That target cannot be met by this method: two records of the 74 samples that Q 28 needs take about 11 minutes at tt even with no start-up at all.
+The ff_cold figures agree with the last 2.5 us of its 5 us records within 0.01 dB of gain and 0.11 dB of PSR. At ss_cold the fit refuses the supply record, rightly: its supply response grows from 4.8 mV at 2.0 us to 6.8 mV at 4.8 us, while the signal's envelope rises only from 445 to 506 mV, and its transient decays with a Q of 60 to 175 near 10.71 MHz. The 5 us records read 26.2 dB of gain, v2/vout 1.024 and 28.2 to 29.4 dB of PSR from windows in their last 2.5 us, but the supply response has not settled there. The bench cost 95 minutes of CPU over the four corners at the configuration's reltol of 1e-4 with the default solver, against about 40 for a target of 10 minutes a corner, which this method cannot meet: two records of the 74 samples that Q 28 needs take about 11 minutes at tt even with no start-up at all. The bench now runs at a reltol of 3e-4 with KLU, which took 11.8 minutes at tt, 11.9 at ss_cold and 12.6 at ff_cold and moved the tt figures by -0.02 dB of gain and +0.32 dB of supply rejection (25.98 and 31.12 dB, signoff sim on commit 162e940). At a reltol of 1e-3 the two runs' own integration errors left 3.4% of the supply record unexplained at tt.
+
+## 20. CI time on the merged extraction
+
+With the merged extraction CI still needed more than the 200 minutes of CPU that a two-core machine can give it in two hours, because fm_tone grew to two 3 us records and the ten mismatch samples, the model bench and a planted fault each run the FM ring again. Three changes brought it down, each measured on single runs before it was taken.
+
+The whole-filter transient benches use KLU. At ss_cold the default solver spent 41.5 of 97 s factoring the matrix over the same 8,400 time points and 30,300 iterations that tt needed in 52 s, and with KLU both corners took about 50 s (first 0.5 us of fm_ring). The ring benches and fm_tone run at a reltol of 3e-4 instead of the configuration's 1e-4, a third less time. At tt this moved fm_ring's f0 by +0.01% and Q by -0.15% and fm_tone's supply rejection by +0.23 dB. A reltol of 1e-3 was tried and set aside: fm_ring's Q moved by +1.2% at ff_cold, am_ring stopped with a time step too small on the supply inductor, and fm_tone's supply record was left 3.4% unexplained. The AM record ends at 58 us instead of 66 us. The bench-length test of the ring fit reads Q within 1% at 50 samples for Q 16 to 28 and f0 1.5% either side, and failed at 38 and 45 samples. am_ring's largest step stays at 5 ns, because at 20 ns the run stopped on the supply inductor.
+
+Run C, `.ci/run` on a clean clone of commit 2a157f1, took 27.8 minutes of wall time and 174.6 minutes of CPU on 8 cores.
+
