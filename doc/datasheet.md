@@ -55,6 +55,22 @@ The section has eight pins.
 | range | in        | CMOS               | high selects FM bias, low AM bias     |
 | vout  | out       | vcm ± 0.5 V        | bandpass output (A1), held in phase 1 |
 
+The section is instantiated as one subcircuit, with the capacitor arrays, the vdda filter and the four leaf cells included beside it (README, section 2):
+
+    Xfilter vdd vss vin vcm clk iref range vout purif
+
+The pin levels below come from the pin bench at the four corners and at tt with a 3.6 V supply (run P, `runs/pins.csv`). The clock and range pins drive gates directly and need rail-to-rail CMOS levels.
+
+| Pin or figure                             | tt, 3.3 V | ss_cold, 3.0 V | ss_hot, 3.0 V | ff_cold, 3.6 V | tt, 3.6 V |
+|-------------------------------------------|-----------|----------------|---------------|----------------|-----------|
+| clk input threshold, V                    | 1.46      | 1.32           | 1.38          | 1.54           | 1.58      |
+| range level for the FM bias within 1%, V  | ≥ 2.56    | ≥ 2.27         | ≥ 2.22        | ≥ 2.93         | ≥ 2.85    |
+| range level for the AM bias within 1%, V  | ≤ 0.44    | ≤ 0.55         | ≤ 0.42        | ≤ 0.44         | ≤ 0.44    |
+| iref pin voltage at 20 µA, V              | 0.92      | 0.98           | 0.95          | 0.88           | 0.92      |
+| vcm pin current, µA RMS (mean)            | 36.7 (2.0) | 38.7 (4.4)    | 29.8 (4.7)    | 25.9 (0.9)     |           |
+
+The vcm pin current is the switches' charge returned to the pin in FM (run C). The iref source must hold 20 µA with up to 0.98 V across it.
+
 ## 3. Operating conditions
 
 The figures of this datasheet hold under the conditions below. The benches feed every input through the source impedance listed, and load vout with a copy of the next section's input sampling network.
@@ -198,7 +214,15 @@ Supply power is taken from the transient of the ring benches through a zero-volt
 | FM    | at most 20 mW    | extracted | 19.38 mW | C   |
 | AM    | 1.5 mW (stretch) | extracted | 2.72 mW  | C   |
 
-FM power meets its limit, and the 19 mW design target is not met. The AM stretch is missed. The supply current at every corner and at 3.6 V is given in the README's integration section.
+FM power meets its limit, and the 19 mW design target is not met. The AM stretch is missed. The supply current in FM at every corner is listed below (run C, and run P at 3.6 V).
+
+| Corner         | Supply current, mA | Power, mW |
+|----------------|--------------------|-----------|
+| tt, 3.3 V      | 5.89               | 19.38     |
+| ss_cold, 3.0 V | 5.47               | 16.38     |
+| ss_hot, 3.0 V  | 5.58               | 16.70     |
+| ff_cold, 3.6 V | 6.22               | 22.36     |
+| tt, 3.6 V      | 6.14               | 22.07     |
 
 ## 8. Intermodulation
 
@@ -264,6 +288,8 @@ The high-current paths of the output stage are sized against the DC current dens
 | vdda          | Metal3 trunk  | two of 1.6 µm             | 2.84               | 2 mA/µm               | 1.13   |
 
 The Via3 and Metal4 link from out to the Miller capacitors carries only their signal current and is not listed.
+
+The whole section is estimated at 0.64 mm² (run P, `runs/area.csv`): 0.62 mm² of MIM decoupling on vdda, vddsw, vcm and vcmf, 0.004 mm² of capacitor units and the two op-amp cores. Switches, clock generator, bias, resistors and routing are not counted, because only the op-amp core is drawn.
 
 ## 11. Open items
 
