@@ -155,7 +155,7 @@ Both configurations simulate the op-amp core as its extraction with each device'
 
 ## 6. Tests
 
-The pytest suite holds the measurements that the benches use (ring fit, tone fit, settling, clock phases, centroid and kit-rule measurements on drawn layouts, finger merging, waveform reading) and the model, each on synthetic inputs with known answers. It has 369 passing cases and three listed misses, which are marked xfail and stay in the suite:
+The pytest suite holds the measurements that the benches use (ring fit, tone fit, settling, clock phases, centroid and kit-rule measurements on drawn layouts, finger merging, waveform reading) and the model, each on synthetic inputs with known answers. It has 375 passing cases and three listed misses, which are marked xfail and stay in the suite:
 
 | Test                                                          | Listed miss                                                                                       |
 |---------------------------------------------------------------|---------------------------------------------------------------------------------------------------|
