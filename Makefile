@@ -70,9 +70,14 @@ bench: setup cells layout extraction
 KLAYOUT      ?= klayout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# The kit's PCell library writes a preprocessed module under TMPDIR and
+# deletes it again, so two builds at once (the sign-off's planted layout
+# faults) raced on one file in /tmp. Each tree keeps its own.
+KLAYOUT_TMP := $(CURDIR)/build/klayout_tmp
+
 build/gds/purif_opamp.gds: layout/purif_opamp.py
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd out=$@ -r layout/purif_opamp.py
+	mkdir -p build/gds $(KLAYOUT_TMP)
+	TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd out=$@ -r layout/purif_opamp.py
 
 layout: build/gds/purif_opamp.gds
 
@@ -93,7 +98,8 @@ build/merged/purif_opamp.spice: build/gds/purif_opamp.gds layout/merge_fingers.p
 extraction: build/merged/purif_opamp.spice
 
 doc/opamp_layout.png: build/gds/purif_opamp.gds layout/snapshot.py
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r layout/snapshot.py
+	mkdir -p $(KLAYOUT_TMP)
+	TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r layout/snapshot.py
 
 layout-png: doc/opamp_layout.png
 

@@ -176,3 +176,7 @@ The whole-filter transient benches use KLU. At ss_cold the default solver spent 
 
 Run C, `.ci/run` on a clean clone of commit 2a157f1, took 27.8 minutes of wall time and 174.6 minutes of CPU on 8 cores.
 
+
+## 21. Layout builds racing on the kit's temporary file
+
+A clean-clone CI run of commit 85ca7e3 failed the op-amp configuration: the planted fault layout_resistor_via reported that its build had failed, with the kit's PCell library unable to find /tmp/bondpad_code_pre.py. The library writes a preprocessed module under the temporary directory and deletes it once loaded, and the sign-off builds the two planted layout faults at once, each with `make layout`. Run C had passed the same faults by chance. Four KLayout builds of the core started together failed 4 times in 24 with that error, and 24 times in 24 succeeded with a temporary directory of their own. The Makefile now gives KLayout `TMPDIR=build/klayout_tmp` of the tree it builds in.
