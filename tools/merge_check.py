@@ -20,6 +20,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from run_records import RecordError, run_figures  # noqa: E402
+
 ROOT    = Path(__file__).resolve().parent.parent
 OUT     = ROOT / "build/merge_check"
 RECORDS = ROOT / "runs"
@@ -40,8 +44,6 @@ EXTRACTED = re.compile(r'^extracted\s*=\s*"build/merged/(\{cell\}|purif_opamp)\.
 # Merged and per-finger open loops must agree this well
 UGF_TOLERANCE = 0.01  # of the per-finger figure
 PM_TOLERANCE  = 0.5   # deg
-
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class CheckError(Exception):
@@ -68,20 +70,6 @@ def configuration(base, netlist):
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-def figures_of(log):
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                number = float(match.group(2))
-            except ValueError:
-                continue
-            if math.isfinite(number):
-                found[match.group(1)] = number
-    return found
-
-
 def simulate(config, bench, corner, folder, samples=0, schematic=False, at=None):
     """One signoff sim; returns the figures of each run folder and the CPU seconds."""
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples),
@@ -107,12 +95,11 @@ def simulate(config, bench, corner, folder, samples=0, schematic=False, at=None)
     cpu = children_cpu(result.stdout)
 
     runs = {}
-    for log in sorted((folder / "spec" / bench).glob("*/run.log")):
-        found = figures_of(log)
-        post = log.with_name("post.log")
-        if post.exists():
-            found |= figures_of(post)
-        runs[log.parent.name] = found
+    for run in sorted(path for path in (folder / "spec" / bench).glob("*") if path.is_dir()):
+        try:
+            runs[run.name] = {name: float(text) for name, text in run_figures(run).items()}
+        except RecordError as error:
+            raise CheckError(f"{config} {bench} {corner}: {error}") from None
     empty = [name for name, found in runs.items() if not found]
     if empty:
         raise CheckError(f"{config} {bench} {corner}: no figure printed in {', '.join(empty)}")

@@ -43,18 +43,23 @@ def figures_of(path):
     return found
 
 
+def run_figures(run):
+    """Figures printed in one run folder, as text."""
+    # a deck writes run.log and its post script post.log, a command bench command.log
+    logs = [run / name for name in ("run.log", "post.log", "command.log") if (run / name).exists()]
+    if not logs:
+        raise RecordError(f"{run}: no log")
+    found = {}
+    for log in logs:
+        found |= figures_of(log)
+    return found
+
+
 def printed(folder):
     """Every bench run of the spec check: bench, run name, figures."""
     runs = []
     for run in sorted(path for path in (folder / "spec").glob("*/*") if path.is_dir()):
-        # a deck writes run.log and its post script post.log, a command bench command.log
-        logs = [run / name for name in ("run.log", "post.log", "command.log") if (run / name).exists()]
-        if not logs:
-            raise RecordError(f"{run}: no log")
-        found = {}
-        for log in logs:
-            found |= figures_of(log)
-        runs.append((run.parent.name, run.name, found))
+        runs.append((run.parent.name, run.name, run_figures(run)))
     if not runs:
         raise RecordError(f"{folder}: no bench run under spec/")
     return runs

@@ -56,9 +56,9 @@ The pin levels below come from `make pins` (`runs/pins.csv`, commit 4e255fb, clo
 
 The range pin must therefore be driven within 0.67 V of vdd for FM and below 0.42 V for AM. The iref source must hold 20 µA into the pin with at most 0.98 V across it. The benches drive clk with 0.3 ns edges in FM (2 ns in AM) through 50 ohm, iref through 1 Mohm and 0.5 pF, range through 1 kohm and vin through 330 ohm.
 
-The vcm pin is assumed to come from a 100 ohm source, and the section holds 10 pF on the pin. The switches return their charge to the pin, so in FM it carries a switching current of 37 µA RMS about a mean of 2 µA at tt, and 26 to 39 µA RMS over the corners (FM ring of the CI run). Q depends on the impedance of that source, and every figure here holds for 100 ohm only.
+The vcm pin is assumed to come from a 100 ohm source, and the section holds 10 pF on the pin. The switches return their charge to the pin, so in FM it carries a switching current of 37 µA RMS about a mean of 2 µA at tt, and 26 to 39 µA RMS over the corners (FM ring of run C, commit 2a157f1, extracted op-amp). Q depends on the impedance of that source, and every figure here holds for 100 ohm only.
 
-The supply current in FM is listed below. The corner figures come from the FM ring of the CI run named in section 3, and the 3.6 V figure at tt from `make pins`.
+The supply current in FM is listed below. The corner figures come from the FM ring of run C (commit 2a157f1, section 3), and the 3.6 V figure at tt from `make pins` on commit 4e255fb (`runs/pins.csv`), both with the op-amp extracted.
 
 | Corner           | Supply current, mA | Power, mW |
 |------------------|--------------------|-----------|
@@ -70,7 +70,7 @@ The supply current in FM is listed below. The corner figures come from the FM ri
 
 The output is loaded in every bench by a copy of the next section's input: its 28-unit (700 fF) sampling capacitor, four unit switches and their own clock generator, with the far plate returned to vcm in both phases. A real second section also draws its in-band integrating current from the shared vcm pin, which this load leaves out.
 
-The section's area is estimated at 0.64 mm² (`make pins`, `runs/area.csv`): 0.62 mm² of MIM decoupling on vdda, vddsw, vcm and vcmf, 0.004 mm² of capacitor units and two drawn op-amp cores of 6,261 µm² each. Switches, clock generator, bias, resistors and routing are not counted, because only the op-amp core is drawn.
+The section's area is estimated at 0.64 mm² (`make pins` on commit 4e255fb, `runs/area.csv`, from the netlists and the drawn core's GDS): 0.62 mm² of MIM decoupling on vdda, vddsw, vcm and vcmf, 0.004 mm² of capacitor units and two drawn op-amp cores of 6,261 µm² each. Switches, clock generator, bias, resistors and routing are not counted, because only the op-amp core is drawn.
 
 ## 3. Results
 
@@ -135,7 +135,7 @@ The shortest bench of each block was also run at the crossings of the specificat
 
 The project needs the installed `signoff` command, ngspice 45, KLayout (its program and its Python module), Magic and Netgen, and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs the Python packages and the Debian packages it uses.
 
-The main job is the FM ring at the typical corner. It installs the Python packages, builds the generated capacitor netlist and the op-amp layout, extracts the layout, merges its parallel fingers and prints f0 and Q. The ring itself takes about 4.3 minutes of CPU on one core:
+The main job is the FM ring at the typical corner. It installs the Python packages, builds the generated capacitor netlist and the op-amp layout, extracts the layout, merges its parallel fingers and prints f0 and Q. The ring itself took 258 s of CPU on one core on the merged extraction (`make merge-check` on commit 4e255fb, `runs/merge_ring.csv`):
 
     make ring
 
@@ -151,7 +151,7 @@ Run C, `time bash .ci/run` on a clean clone of commit 2a157f1 on 8 cores, took 2
 
 The project needs the installed `signoff` command, which is not part of this repository (see `signoff help`). It judges the benches against the locked limits in `signoff/purif.limits.toml` and `signoff/opamp.limits.toml`. The last line of a run decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints before the tests.
 
-Both configurations simulate the op-amp core as its extraction with each device's parallel fingers merged into one instance with `m`, which `make extraction` builds from Magic's per-finger netlist (design notes, section 16). The bias and replica devices stay one instance a finger. The merged netlist's open loop equals the per-finger one to the fifth digit at every corner, and it overstates the mismatch of the merged devices, because the kit draws their width and length spread once for all copies: the op-amp's offset spreads 2.1 times and its quiescent current 1.5 times as wide as on the per-finger netlist over the ten fixed-seed samples (`runs/merge_open_loop.csv`, `runs/merge_spread.csv`). The filter's mismatch rows carry that overstatement.
+Both configurations simulate the op-amp core as its extraction with each device's parallel fingers merged into one instance with `m`, which `make extraction` builds from Magic's per-finger netlist (design notes, section 16). The bias and replica devices stay one instance a finger. The merged netlist's open loop equals the per-finger one to the fifth digit at every corner, and it overstates the mismatch of the merged devices, because the kit draws their width and length spread once for all copies: the op-amp's offset spreads 2.1 times and its quiescent current 1.5 times as wide as on the per-finger netlist over the ten fixed-seed samples (`make merge-check` on commit 4e255fb, `runs/merge_open_loop.csv`, `runs/merge_spread.csv`). The filter's mismatch rows carry that overstatement.
 
 ## 6. Tests
 
