@@ -44,7 +44,8 @@ def test_pair_noise_holds_both_sections():
     space = cascade.state_space(section, second)
     first_only = model.noise_rms(space, model.noise_charges(section) + (0.0, 0.0))
     second_only = model.noise_rms(space, (0.0, 0.0) + model.noise_charges(second))
-    assert budget.noise_v ** 2 == pytest.approx(first_only ** 2 + second_only ** 2, rel=1e-9)
+    assert budget.noise_v ** 2 == pytest.approx(first_only ** 2 + second_only ** 2, rel=1e-9,
+                                                abs=0)
     assert first_only < budget.first_noise_v
 
 
@@ -57,5 +58,5 @@ def test_pair_supply_rejection_scales_with_coupling():
 def test_second_section_keeps_the_unit():
     section = plan_section()
     second = cascade.second_section(section, 1)
-    assert second.caps.cin == pytest.approx(UNIT)
-    assert np.isclose(second.caps.c1, section.caps.c1)
+    assert second.caps.cin * 1e15 == pytest.approx(UNIT * 1e15, rel=1e-9)
+    assert np.isclose(second.caps.c1, section.caps.c1, rtol=1e-12, atol=0)

@@ -17,6 +17,7 @@ from purif import model
 ROOT = Path(__file__).resolve().parent.parent
 UNIT = 25e-15
 FS = 42.8e6
+FEMTO = 1e15
 
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
 bench = importlib.util.module_from_spec(spec)
@@ -30,6 +31,11 @@ def plan_caps(**strays):
 
 def ideal(caps=None, **opamp):
     return model.Section(caps or plan_caps(), model.OpAmp(**opamp), model.Timing(FS, 10.7e-9))
+
+
+def kit_unit_ff(w_um, l_um):
+    """cap_cmim at 1.5 fF/um2 and 40 aF/um of edge, kept apart from the model's constants."""
+    return 1.5 * w_um * l_um + 0.04 * 2 * (w_um + l_um)
 
 
 def roots_figures(coefficients):
@@ -169,7 +175,7 @@ def test_output_noise_matches_a_direct_sum():
     for _ in range(20000):
         total += (space.c @ state1) ** 2 * variance1 + (space.c @ state2) ** 2 * variance2
         state1, state2 = space.a @ state1, space.a @ state2
-    assert model.output_noise_v(section) == pytest.approx(math.sqrt(total), rel=1e-6)
+    assert model.output_noise_v(section) == pytest.approx(math.sqrt(total), rel=1e-6, abs=0)
 
 
 def test_ktc_noise_power_halves_when_every_capacitor_doubles():
@@ -183,8 +189,8 @@ def test_ktc_charge_of_the_input_branch():
     caps = plan_caps()
     kt = model.BOLTZMANN * 300.15
     variance1, variance2 = model.noise_charges(ideal(caps))
-    assert variance1 == pytest.approx(2 * kt * (caps.cin + caps.cf + caps.cq), rel=1e-12)
-    assert variance2 == pytest.approx(2 * kt * caps.cb, rel=1e-12)
+    assert variance1 == pytest.approx(2 * kt * (caps.cin + caps.cf + caps.cq), rel=1e-12, abs=0)
+    assert variance2 == pytest.approx(2 * kt * caps.cb, rel=1e-12, abs=0)
 
 
 def test_supply_rejection_falls_6_db_when_the_coupling_doubles():
@@ -200,16 +206,34 @@ def test_supply_rejection_falls_6_db_when_the_coupling_doubles():
 def test_arrays_read_from_the_generated_netlist():
     caps = model.load_capacitors(ROOT / "cells/purif_caps.spice", ROOT / "cells/purif.spice")
     unit = model.unit_farads(4.08, 4.08)
-    assert caps.c1 == pytest.approx(25 * unit)
-    assert caps.cin == pytest.approx(28 * unit)
+    assert caps.c1 * FEMTO == pytest.approx(25 * unit * FEMTO, rel=1e-9)
+    assert caps.cin * FEMTO == pytest.approx(28 * unit * FEMTO, rel=1e-9)
     assert caps.k1 * caps.k2 == pytest.approx(2 + caps.kd, rel=1e-12)
-    assert caps.x1 == pytest.approx((28 + 36 + 2) * 0.8e-15 + 60e-15)
+    assert caps.x1 * FEMTO == pytest.approx((28 + 36 + 2) * 0.8 + 60, rel=1e-9)
+
+
+def test_unit_and_strays_against_the_kit_figures():
+    caps = model.load_capacitors(ROOT / "cells/purif_caps.spice", ROOT / "cells/purif.spice")
+    assert model.unit_farads(4.08, 4.08) * FEMTO == pytest.approx(25.6224, rel=1e-9)
+
+    # Unit counts of the plan
+    unit = kit_unit_ff(4.08, 4.08)
+    counts = {"c1": 25, "cq": 2, "cf": 36, "c2": 18, "cb": 26, "cin": 28}
+    for name, count in counts.items():
+        assert getattr(caps, name) * FEMTO == pytest.approx(count * unit, rel=1e-9), name
+
+    # Top-plate loads of 0.8 fF a unit and the filter's wire estimates
+    assert caps.g1 * FEMTO == pytest.approx(25 * 0.8 + 40, rel=1e-9)
+    assert caps.g2 * FEMTO == pytest.approx(18 * 0.8 + 40, rel=1e-9)
+    assert caps.x2 * FEMTO == pytest.approx(26 * 0.8 + 40, rel=1e-9)
 
 
 def test_corner_scale_keeps_the_ratios():
     typical = model.load_capacitors(ROOT / "cells/purif_caps.spice", ROOT / "cells/purif.spice")
     low = model.load_capacitors(ROOT / "cells/purif_caps.spice", ROOT / "cells/purif.spice", 0.9)
     assert low.c1 < typical.c1
+    assert low.c1 * FEMTO == pytest.approx(25 * (0.9 * 1.5 * 4.08 ** 2 + 0.04 * 4 * 4.08),
+                                           rel=1e-9)
     assert low.k1 == pytest.approx(typical.k1, rel=1e-4)
 
 
@@ -303,7 +327,10 @@ def test_swapped_counts_move_the_model_f0(tmp_path):
 def test_vcm_pin_decoupling_read_from_the_filter():
     text = (ROOT / "cells/purif.spice").read_text()
     expected = 2 * model.unit_farads(58, 58) + 80e-15
-    assert model.read_decoupling(text, "vcm") == pytest.approx(expected)
+    assert model.read_decoupling(text, "vcm") * FEMTO == pytest.approx(expected * FEMTO,
+                                                                       rel=1e-9)
+    assert model.read_decoupling(text, "vcm") * FEMTO == pytest.approx(
+        2 * kit_unit_ff(58, 58) + 80, rel=1e-9)
 
 
 def test_ten_pf_on_the_pin_has_settled_its_kick():
