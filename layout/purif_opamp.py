@@ -137,7 +137,8 @@ TRUNKS = {
     "rz1":    [(32.6,  0.4)],
 }
 
-TRACK_WIDTH  = {"vss": 0.8, "vdda": 0.8, "out": 0.8}
+# tail1's tracks are as narrow as two Via2 cuts across them allow
+TRACK_WIDTH  = {"vss": 0.8, "vdda": 0.8, "out": 0.8, "tail1": 0.7}
 SIGNAL_WIDTH = 0.3
 
 # -----------------------------------------------------------------------------
@@ -168,16 +169,32 @@ SEGMENT_GAP = 1.2     # Activ to Activ between segments of a row
 # Current density
 # -----------------------------------------------------------------------------
 # SG13G2 Process Specification Rev. 1.2, section 2.15 (11 years at 105 C). The
-# core is held to these at 85 C, where they are on the safe side. Each output
+# core is held to these at 85 C, where they are on the safe side. Each checked
 # track, crossing and trunk must carry its whole current alone, as if the
-# trunk at the other end were missing.
+# trunk at the other end were missing. A checked crossing also keeps two cuts
+# at least, so that no single cut carries a path's whole current.
 METAL_MA_PER_UM = 2.0   # Metal2 to Metal5 wider than 0.3 um
 VIA_MA          = 0.4   # one Via1 to Via4 cut
+MIN_CUTS        = 2
 STAGE_MA        = 2.2   # output stage in FM, 2.18 mA at ff_cold (operating point)
 CORE_MA         = 2.9   # whole core in FM, 2.84 mA at ff_cold (opamp_ac iq_fm_ma)
+TAIL1_MA        = 0.32  # tail 1 in FM, 0.318 mA at ff_cold (operating point)
 
-# Output rows and the share of the stage current that each carries
-ROW_CURRENT = {"out_n": STAGE_MA, "out_p1": STAGE_MA / 2, "out_p2": STAGE_MA / 2}
+# Row tracks and their Via2 crossings
+#   row       net      current
+PATHS = [
+    ("out_n",  "out",   STAGE_MA),
+    ("out_n",  "vss",   STAGE_MA),
+    ("out_p1", "out",   STAGE_MA / 2),
+    ("out_p1", "vdda",  STAGE_MA / 2),
+    ("out_p2", "out",   STAGE_MA / 2),
+    ("out_p2", "vdda",  STAGE_MA / 2),
+    ("tail",   "tail1", TAIL1_MA),
+    ("pair",   "tail1", TAIL1_MA),
+]
+
+# Trunks, each carrying its net's whole current
+TRUNK_CURRENT = {"out": STAGE_MA, "vss": CORE_MA, "vdda": CORE_MA, "tail1": TAIL1_MA}
 
 ly = db.Layout()
 ly.technology_name = "sg13g2"
@@ -602,21 +619,22 @@ for xt, width, *_ in TRUNKS["out"]:
             raise ValueError(f"out trunk at x {xt} runs over row {name}")
 
 # -----------------------------------------------------------------------------
-# Output stage current
+# Current density
 # -----------------------------------------------------------------------------
-for name, current in ROW_CURRENT.items():
+for name, net, current in PATHS:
     p = placed[name]
-    for net in ("out", "vss" if p["row"]["kind"] == "nmos" else "vdda"):
-        y, width = p["tracks"][net]
-        if width * METAL_MA_PER_UM < current:
-            raise ValueError(f"row {name}: {net} track too narrow for {current} mA")
-        for xt, _ in trunks_of(net, [p["row"]]):
-            if cuts[net, xt, y, "via2"] * VIA_MA < current:
-                raise ValueError(f"row {name}: too few {net} Via2 cuts at x {xt}")
-for net, current in (("out", STAGE_MA), ("vss", CORE_MA), ("vdda", CORE_MA)):
+    y, width = p["tracks"][net]
+    if width * METAL_MA_PER_UM < current:
+        raise ValueError(f"row {name}: {net} track too narrow for {current:.2f} mA")
+    for xt, _ in trunks_of(net, [p["row"]]):
+        count = cuts[net, xt, y, "via2"]
+        if count < MIN_CUTS or count * VIA_MA < current:
+            raise ValueError(f"row {name}: {count} {net} Via2 cuts at x {xt}, "
+                             f"too few for {current:.2f} mA")
+for net, current in TRUNK_CURRENT.items():
     for xt, width, *_ in TRUNKS[net]:
         if width * METAL_MA_PER_UM < current:
-            raise ValueError(f"{net} trunk at x {xt} too narrow for {current} mA")
+            raise ValueError(f"{net} trunk at x {xt} too narrow for {current:.2f} mA")
 
 # -----------------------------------------------------------------------------
 # Wells and thick oxide
