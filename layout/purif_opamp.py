@@ -150,7 +150,7 @@ LAYERS = {
     "via2":    (29, 0),  "metal3":  (30, 0),  "via3":      (49, 0),
     "metal4":  (50, 0),  "via4":    (66, 0),  "metal5":    (67, 0),
     "topvia1": (125, 0), "nwell":   (31, 0),  "topmetal1": (126, 0),
-    "tgo":     (44, 0),  "label":   (10, 25),
+    "tgo":     (44, 0),  "text2":   (10, 25), "text3":     (30, 25),
 }
 
 VIA = 0.19            # Via1 to Via4
@@ -663,14 +663,25 @@ for well in wells:
 # -----------------------------------------------------------------------------
 # Port labels
 # -----------------------------------------------------------------------------
-# On the Metal2 of the first trunk's widest Via2 crossing, the lowest of equals.
-# A supply landed there meets a full via array and not a rail's single cut.
-for net in PORTS:
-    xt = TRUNKS[net][0][0]
+# At a trunk's widest Via2 crossing, the lowest of equals. A signal port is
+# labelled on the Metal2 of its first trunk. A supply is labelled on the Metal3
+# of every trunk, because only the trunks are sized for the core's current and
+# an integrator must land on them, not on a row's track.
+SUPPLIES = ("vdda", "vss")
+
+
+def label(name, net, xt):
     crossings = [(-(height or 0), y) for x, y, via, height in taps[net]
                  if x == xt and via == "via2"]
-    y = min(crossings)[1]
-    top.shapes(layer["label"]).insert(db.DText(net, db.DTrans(xt, y)))
+    top.shapes(layer[name]).insert(db.DText(net, db.DTrans(xt, min(crossings)[1])))
+
+
+for net in PORTS:
+    if net in SUPPLIES:
+        for xt, *_ in TRUNKS[net]:
+            label("text3", net, xt)
+    else:
+        label("text2", net, TRUNKS[net][0][0])
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
