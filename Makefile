@@ -7,7 +7,8 @@ CONFIG  := signoff/purif.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: help setup cells ring test pytest signoff bench psr-paths plots model-records merge-check pins clean
+.PHONY: help setup cells ring test pytest signoff bench psr-paths plots model-records merge-check pins \
+        iref level powerup clean
 
 help:
 	@echo "make ring          FM ring of the whole filter at CORNER (default tt)"
@@ -25,6 +26,10 @@ help:
 	@echo "                   3.6 V and the section's area estimate, into runs/"
 	@echo "make model-records model bench at every corner, then responses, intermodulation,"
 	@echo "                   mismatch spread and the cascade budget into runs/"
+	@echo "make iref          FM ring at tt with 18, 20 and 22 uA into iref, into runs/"
+	@echo "make level         FM ring and tone at the rated level and 20 dB below, tt and"
+	@echo "                   ss_cold, into runs/"
+	@echo "make powerup       power-up from the supply ramp to 7 us at every corner, into runs/"
 	@echo "make clean         remove build/"
 
 # -----------------------------------------------------------------------------
@@ -139,6 +144,10 @@ merge-check: setup cells layout extraction
 pins: setup cells layout extraction
 	$(PYTHON) tools/pins.py
 	$(PYTHON) tools/area.py
+
+# Reference current, level and power-up, four runs at a time
+iref level powerup: setup cells layout extraction
+	$(PYTHON) tools/conditions.py $@
 
 clean:
 	rm -rf build

@@ -5,20 +5,22 @@
 .include cells/purif_vdda.spice
 .include cells/purif.spice
 .include benches/surroundings.spice
+.include benches/start.spice
 
 * -----------------------------------------------------------------------------
 * Stimulus timing
 * -----------------------------------------------------------------------------
+* From the settled start the supply power is read over the 8 clock periods
+* before the step, and the ring over 35 samples after it.
 .param fclk  = 1.82meg
 .param tclk  = {1/fclk}
-.param tramp = 2u
-.param tstep = 30u
-.param tstop = 58u
+.param tstep = 5u
+.param tstop = 25.4u
 
 * -----------------------------------------------------------------------------
 * Supply, shared with the receiver logic
 * -----------------------------------------------------------------------------
-Vsupply vbat  0     PWL(0 0 {tramp} {vdd})
+Vsupply vbat  0     {vdd}
 Rsupply vbat  vrl   1
 Lsupply vrl   vddn  2n
 Xlogic  vddn  0     clks logic_aggressor
@@ -30,11 +32,11 @@ Vsense  vddn  vddpin 0
 Vclk    clks  0     PULSE(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
 Rclk    clks  clkp  50
 Iref    0     irefp 20u
-Rref    irefp 0     1meg
+Rref    irefp 0     1g
 Cref    irefp 0     0.5p
 Vrange  rngs  0     0
 Rrange  rngs  rngp  1k
-Vcm     vcms  0     PWL(0 0 {tramp} {vdd/2})
+Vcm     vcms  0     {vdd/2}
 Rcm     vcms  vcmp  100
 Vstep   vins  vcms  PWL(0 0 {tstep} 0 {tstep+1n} 50m)
 Rin     vins  vinp  330
@@ -53,7 +55,7 @@ Xnext   vout clkp vcmp vddn 0                    next_stage
 .control
 set num_threads=1
 save v(vout) v(vins) v(vcms) v(xdut.p1) v(vddpin) i(vsense)
-tran 1n 58u 0 5n
+tran 1n 25.4u 0 5n
 set wr_singlescale
 set wr_vecnames
 let vstep = v(vins) - v(vcms)

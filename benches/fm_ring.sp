@@ -5,20 +5,24 @@
 .include cells/purif_vdda.spice
 .include cells/purif.spice
 .include benches/surroundings.spice
+.include benches/start.spice
 
 * -----------------------------------------------------------------------------
 * Stimulus timing
 * -----------------------------------------------------------------------------
+* From the settled start the supply power is read over the 8 clock periods
+* before the step, and the ring over 35 samples after it.
 .param fclk  = 42.8meg
 .param tclk  = {1/fclk}
-.param tramp = 200n
-.param tstep = 0.7u
-.param tstop = 2.2u
+.param tstep = 0.3u
+.param tstop = 1.17u
+.param step  = 50m
+.param iref  = 20u
 
 * -----------------------------------------------------------------------------
 * Supply, shared with the receiver logic
 * -----------------------------------------------------------------------------
-Vsupply vbat  0     PWL(0 0 {tramp} {vdd})
+Vsupply vbat  0     {vdd}
 Rsupply vbat  vrl   1
 Lsupply vrl   vddn  2n
 Xlogic  vddn  0     clks logic_aggressor
@@ -29,14 +33,14 @@ Vsense  vddn  vddpin 0
 * -----------------------------------------------------------------------------
 Vclk    clks  0     PULSE(0 {vdd} 0 0.3n 0.3n {tclk/2-0.3n} {tclk})
 Rclk    clks  clkp  50
-Iref    0     irefp 20u
-Rref    irefp 0     1meg
+Iref    0     irefp {iref}
+Rref    irefp 0     1g
 Cref    irefp 0     0.5p
-Vrange  rngs  0     PWL(0 0 {tramp} {vdd})
+Vrange  rngs  0     {vdd}
 Rrange  rngs  rngp  1k
-Vcm     vcms  0     PWL(0 0 {tramp} {vdd/2})
+Vcm     vcms  0     {vdd/2}
 Rcm     vcms  vcmp  100
-Vstep   vins  vcms  PWL(0 0 {tstep} 0 {tstep+1n} 50m)
+Vstep   vins  vcms  PWL(0 0 {tstep} 0 {tstep+1n} {step})
 Rin     vins  vinp  330
 
 * -----------------------------------------------------------------------------
@@ -55,18 +59,18 @@ Xnext   vout clkp vcmp vddn 0                    next_stage
 set num_threads=1
 save v(vout) v(vins) v(vcms) v(xdut.p1) v(vddpin) i(vsense) @rcm[i]
 save v(xdut.vddsw) v(xdut.p1b) v(xdut.p1e) v(xdut.p1eb) v(xdut.p2) v(xdut.p2b) v(xdut.p2e) v(xdut.p2eb)
-tran 0.1n 2.2u 0 0.5n
+tran 0.1n 1.17u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 let vstep = v(vins) - v(vcms)
 wrdata ring.dat v(vout) vstep v(xdut.p1) v(vddpin) i(vsense)
 
-* vcm pin current, mean and RMS about it, over the 0.29 us before the step
-let window = (time ge 0.4u) & (time le 0.69u)
+* vcm pin current, mean and RMS about it, over the 0.19 us before the step
+let window = (time ge 0.1u) & (time le 0.29u)
 let charge = integ(@rcm[i] * window)
-let icm_mean = charge[length(charge) - 1] / 0.29u
+let icm_mean = charge[length(charge) - 1] / 0.19u
 let spread = integ((@rcm[i] - icm_mean)^2 * window)
-let icm_rms = sqrt(spread[length(spread) - 1] / 0.29u)
+let icm_rms = sqrt(spread[length(spread) - 1] / 0.19u)
 let icm_mean_ua = 1e6 * icm_mean
 let icm_rms_ua = 1e6 * icm_rms
 if (abs(icm_mean_ua) < 1e4) & (icm_rms_ua > 0) & (icm_rms_ua < 1e5)

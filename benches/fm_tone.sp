@@ -5,22 +5,21 @@
 .include cells/purif_vdda.spice
 .include cells/purif.spice
 .include benches/surroundings.spice
+.include benches/start.spice
 
 * -----------------------------------------------------------------------------
 * Stimulus
 * -----------------------------------------------------------------------------
 * Both runs carry the same tone on vin and the supply ripple in opposite
-* signs. Their half sum holds the signal and their half difference the supply
-* response, without the start-up ring, which is a hundred times the supply
-* response when the fit window (tfit, given to tone_post.py) opens.
-* The window opens at 1.1 us because the ring's frequency drifts while the
-* tone's envelope builds up (10.74 to 10.81 MHz at tt), which one damped
-* sinusoid does not describe. Its 81 samples separate tone and ring up to Q 28.
+* signs, from the settled start. Their half sum holds the signal and their
+* half difference the supply response, without the clock's own start-up
+* ring. At the rated level the filter's centre moves with the tone's
+* envelope while it builds up, so the fit window (tfit, given to
+* tone_post.py) opens at 1.1 us. Its 81 samples separate tone and ring up to
+* Q 28.
 .param fclk   = 42.8meg
 .param tclk   = {1/fclk}
 .param ftone  = 10.7meg
-.param tramp  = 200n
-.param ton    = 0.2u
 .param tfit   = 1.1u
 .param tstop  = 3.0u
 .param signal = 25m
@@ -29,8 +28,8 @@
 * -----------------------------------------------------------------------------
 * Supply, shared with the receiver logic
 * -----------------------------------------------------------------------------
-Vsupply vbat  0     PWL(0 0 {tramp} {vdd})
-Vripple vrip  vbat  SIN(0 {ripple} {ftone} {ton})
+Vsupply vbat  0     {vdd}
+Vripple vrip  vbat  SIN(0 {ripple} {ftone})
 Rsupply vrip  vrl   1
 Lsupply vrl   vddn  2n
 Xlogic  vddn  0     clks logic_aggressor
@@ -42,13 +41,13 @@ Vsense  vddn  vddpin 0
 Vclk    clks  0     PULSE(0 {vdd} 0 0.3n 0.3n {tclk/2-0.3n} {tclk})
 Rclk    clks  clkp  50
 Iref    0     irefp 20u
-Rref    irefp 0     1meg
+Rref    irefp 0     1g
 Cref    irefp 0     0.5p
-Vrange  rngs  0     PWL(0 0 {tramp} {vdd})
+Vrange  rngs  0     {vdd}
 Rrange  rngs  rngp  1k
-Vcm     vcms  0     PWL(0 0 {tramp} {vdd/2})
+Vcm     vcms  0     {vdd/2}
 Rcm     vcms  vcmp  100
-Vtone   vins  vcms  SIN(0 {signal} {ftone} {ton})
+Vtone   vins  vcms  SIN(0 {signal} {ftone})
 Rin     vins  vinp  330
 
 * -----------------------------------------------------------------------------
@@ -60,7 +59,7 @@ Xnext   vout clkp vcmp vddn 0                    next_stage
 * The 0.5 ns step limit is kept for the simulation's sake, not the fit's: at
 * 2 ns the supply response moved by 2.4% (tt, 2.2 us records), although the
 * run took only 2% fewer points, because the switch edges set the step.
-* reltol 3e-4 moved the supply rejection at tt by +0.23 dB and the gain by
+* reltol 3e-4 moved the supply rejection at tt by +0.32 dB and the gain by
 * -0.02 dB against 1e-4, for a third less run time. At 1e-3 the two runs'
 * own integration errors left 3.4% of the supply record unexplained. KLU
 * factors the matrix several times faster than the default solver at

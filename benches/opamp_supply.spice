@@ -17,7 +17,7 @@ rcm    cmsrc  inp    100
 
 * Reference current with its source impedance
 iref   0      iref   20u
-riref  iref   0      1meg
+riref  iref   0      1g
 ciref  iref   0      0.5p
 
 * Range level, high selects FM

@@ -21,6 +21,8 @@ xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb vddsw 0 purif_clockgen
 * Bias into both op-amps, range swept
 * -----------------------------------------------------------------------------
 iref   0      iref   dc 20u
+riref  iref   0      1g
+ciref  iref   0      0.5p
 vrange range  0      dc {vdd}
 xbias  iref   range  ib1   ib2    vdda   0  purif_bias
 vib1   ib1o   ib1    dc 0

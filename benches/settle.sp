@@ -5,6 +5,7 @@
 .include cells/purif_vdda.spice
 .include cells/purif.spice
 .include benches/surroundings.spice
+.include benches/start.spice
 
 * -----------------------------------------------------------------------------
 * Stimulus timing
@@ -13,14 +14,13 @@
 * up to about 0.5 V, which the post script regresses the residues on.
 .param fclk  = 42.8meg
 .param tclk  = {1/fclk}
-.param tramp = 200n
-.param tstep = 0.45u
-.param tstop = 1.05u
+.param tstep = 0.15u
+.param tstop = 0.75u
 
 * -----------------------------------------------------------------------------
 * Supply, shared with the receiver logic
 * -----------------------------------------------------------------------------
-Vsupply vbat  0     PWL(0 0 {tramp} {vdd})
+Vsupply vbat  0     {vdd}
 Rsupply vbat  vrl   1
 Lsupply vrl   vddn  2n
 Xlogic  vddn  0     clks logic_aggressor
@@ -32,11 +32,11 @@ Vsense  vddn  vddpin 0
 Vclk    clks  0     PULSE(0 {vdd} 0 0.3n 0.3n {tclk/2-0.3n} {tclk})
 Rclk    clks  clkp  50
 Iref    0     irefp 20u
-Rref    irefp 0     1meg
+Rref    irefp 0     1g
 Cref    irefp 0     0.5p
-Vrange  rngs  0     PWL(0 0 {tramp} {vdd})
+Vrange  rngs  0     {vdd}
 Rrange  rngs  rngp  1k
-Vcm     vcms  0     PWL(0 0 {tramp} {vdd/2})
+Vcm     vcms  0     {vdd/2}
 Rcm     vcms  vcmp  100
 Vstep   vins  vcms  PWL(0 0 {tstep} 0 {tstep+1n} 100m)
 Rin     vins  vinp  330
@@ -54,7 +54,7 @@ Xnext   vout clkp vcmp vddn 0                    next_stage
 .control
 set num_threads=1
 save v(vout) v(xdut.vg1) v(xdut.v2) v(xdut.vg2) v(xdut.x1) v(vcmp) v(xdut.p1e) v(xdut.p2e) v(vins) v(vcms)
-tran 0.05n 1.05u 0 0.25n
+tran 0.05n 0.75u 0 0.25n
 set wr_singlescale
 set wr_vecnames
 let vstep = v(vins) - v(vcms)

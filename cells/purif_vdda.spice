@@ -2,8 +2,9 @@
 * purif_vdda.spice  RC filter of the op-amp supply
 * =============================================================================
 * 68 ohm into 670 pF: pole at 3.5 MHz, about 10 dB at 10.7 MHz. Its drop,
-* 0.39 V at the slow corners, comes out of out_p's headroom. Two rppd bars in
-* parallel keep the current density near 0.1 mA/um.
+* 0.39 V at the slow corners, comes out of out_p's headroom. The op-amps and
+* bias draw 5.6 mA at tt and 5.9 mA at ff_cold, 0.28 and 0.29 mA/um in each
+* of the two 10 um rppd bars.
 .subckt purif_vdda vdd vdda vss
 XRA1   vdd   vdda  vss  rppd     w=10u  l=5.1u
 XRA2   vdd   vdda  vss  rppd     w=10u  l=5.1u

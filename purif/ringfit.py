@@ -10,7 +10,7 @@ from purif.waveform import WaveformError, clock_edges, integrate, sample, sample
 MIN_SAMPLES     = 20
 MAX_RESIDUAL    = 0.02  # fit residual over the ring's RMS at the window start
 SETTLE_PERIODS  = 2
-POWER_PERIODS   = 16
+POWER_PERIODS   = 8   # two whole cycles of a ring at a quarter of the clock
 
 # Pole search and refinement
 ANGLE_STEPS     = 90

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import Record, write_dat
+from conftest import Record, damped, write_dat
 from test_phases import CASE_A, phase_record
 from test_ringfit import ring_record
 
@@ -181,3 +181,53 @@ def test_phase_post_rejects_too_few_edges(tmp_path):
     time, waves = phase_record(cycles=2, **CASE_A)
     write_dat(tmp_path / "phases.dat", ["time", *waves], [time, *waves.values()])
     assert_failed(run_post("phase_post.py", tmp_path), "falling clock edges")
+
+
+# -----------------------------------------------------------------------------
+# powerup_post.py
+# -----------------------------------------------------------------------------
+POWERUP_NAMES = ["time", "v(vout)", "v(vcms)", "v(xdut.p1)", "v(vddpin)"]
+
+
+def test_powerup_post_reads_the_ring(tmp_path):
+    # A ring about 2 mV above vcm, from the 20th period on
+    periods = 64
+    clock = Record(FS, periods)
+    samples = 1.652 + damped(periods, 10.69e6, 22, FS, amplitude=0.2)
+    level = np.full(len(clock.time), 1.650)
+    write_dat(tmp_path / "powerup.dat", POWERUP_NAMES,
+              [clock.time, clock.held(samples, samples), level, clock.p1(), level * 2])
+    found = figures(run_post("powerup_post.py", tmp_path, "--start-us", f"{20e6 / FS:.6f}"))
+    assert found["powerup_f0_mhz"] == pytest.approx(10.69, rel=1e-5)
+    assert found["powerup_q"] == pytest.approx(22, rel=1e-3)
+    assert found["powerup_level_mv"] == pytest.approx(2.0, rel=1e-3)
+    theta = 2 * np.pi * 10.69e6 / FS
+    radius = np.exp(-theta / np.sqrt(4 * 22 * 22 - 1))
+    assert found["powerup_ring_mv"] == pytest.approx(200 * radius ** (periods - 1), rel=1e-3)
+
+
+def test_powerup_post_rejects_garbled_record(tmp_path):
+    (tmp_path / "powerup.dat").write_text("time v(vout) v(vcms) v(xdut.p1) v(vddpin)\n0 1 2 x 4\n")
+    assert_failed(run_post("powerup_post.py", tmp_path), "not a number")
+
+
+def test_powerup_post_needs_its_record(tmp_path):
+    assert_failed(run_post("powerup_post.py", tmp_path), "powerup.dat")
+
+
+def test_powerup_post_settling_time(tmp_path):
+    # Level from the last 44 samples; the first sample from which the ring
+    # stays within 1 mV of it
+    periods = 300
+    clock = Record(FS, periods)
+    samples = 1.652 + damped(periods, 10.69e6, 22, FS, amplitude=0.3)
+    level = np.full(len(clock.time), 1.650)
+    write_dat(tmp_path / "powerup.dat", POWERUP_NAMES,
+              [clock.time, clock.held(samples, samples), level, clock.p1(), level * 2])
+    found = figures(run_post("powerup_post.py", tmp_path, "--settle-mv", "1"))
+    settled = np.mean(samples[-44:])
+    outside = np.flatnonzero(np.abs(samples - settled) > 1e-3)
+    instants = clock.instants
+    assert found["powerup_settle_us"] == pytest.approx(instants[outside[-1] + 1] * 1e6, rel=1e-6)
+    wider = figures(run_post("powerup_post.py", tmp_path, "--settle-mv", "2"))
+    assert found["powerup_settle_us"] - wider["powerup_settle_us"] > 0.3

@@ -24,7 +24,7 @@ STEP_PERIOD = 40
 PERIODS     = 200
 OFFSET      = 1.2
 DRIFT       = 0.5e-3 / (PERIODS - STEP_PERIOD)  # ramp a clock period
-NOISE       = 0.2e-3
+NOISE       = 0.1e-3  # about twice the 60 uV fit residual of the settled rings
 
 
 # -----------------------------------------------------------------------------
@@ -203,7 +203,7 @@ def test_step_time_finds_falling_step(record):
 def test_supply_power_over_whole_periods(record):
     # Base 3.3 V at 4 mA with a 0.1-period pulse of 3.1 V at 24 mA after each
     # p1 rise: 0.9*13.2 + 0.1*74.4 = 19.32 mW. The mean of v times the mean of
-    # i would read 19.68 mW. Other currents lie outside the 16 periods.
+    # i would read 19.68 mW. Other currents lie outside the 8 periods.
     pulse_edge = 1e-14
     period = 1 / 42.8e6
     rise = (np.arange(60) + 0.125) * period
@@ -215,7 +215,7 @@ def test_supply_power_over_whole_periods(record):
     pulse = np.interp(clock.time, knots, np.tile([0.0, 1.0, 1.0, 0.0], len(rise)))
     vdd = 3.3 - 0.2 * pulse
     ivdd = 4e-3 + 20e-3 * pulse
-    ivdd += 4e-3 * (clock.time < 23.4 * period)
+    ivdd += 4e-3 * (clock.time < 31.4 * period)
     ivdd += 2e-3 * clock.step(step, 0.0, 1.0)
 
     power = supply_power(clock.time, vdd, ivdd, clock.p1(), step)
@@ -226,11 +226,11 @@ def test_supply_power_over_whole_periods(record):
     assert current == pytest.approx(6e-3, rel=1e-4)
 
 
-def test_supply_power_needs_sixteen_periods(record):
+def test_supply_power_needs_eight_periods(record):
     clock = record(42.8e6, 30)
     p1 = clock.p1()
     volts = np.full(len(clock.time), 3.3)
     with pytest.raises(WaveformError, match="before the step"):
-        supply_power(clock.time, volts, volts * 1e-3, p1, 15.5 * clock.period)
+        supply_power(clock.time, volts, volts * 1e-3, p1, 7.5 * clock.period)
     with pytest.raises(WaveformError, match="before the step"):
-        supply_current(clock.time, volts * 1e-3, p1, 15.5 * clock.period)
+        supply_current(clock.time, volts * 1e-3, p1, 7.5 * clock.period)

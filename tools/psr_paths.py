@@ -83,8 +83,8 @@ def header(corner):
 def split_top():
     """The filter top with the vddsw filter fed from its own pin, vddswin."""
     text = (ROOT / "cells/purif.spice").read_text()
-    text, ports = re.subn(r"^\.subckt purif vdd vss vin vcm clk iref range v1\s*$",
-                          ".subckt purif_split vdd vss vin vcm clk iref range v1 vddswin",
+    text, ports = re.subn(r"^\.subckt purif vdd vss vin vcm clk iref range vout\s*$",
+                          ".subckt purif_split vdd vss vin vcm clk iref range vout vddswin",
                           text, flags=re.M)
     text, feeds = re.subn(r"^(XRS1\s+)vdd(\s+vddsw\s)", r"\1vddswin\2", text, flags=re.M)
     if ports != 1 or feeds != 1:
@@ -120,7 +120,7 @@ Lsup_s  vrls  vddswp 2n
 Vclk    clks  0      PULSE(0 {{vdd}} 0 0.3n 0.3n {{tclk/2-0.3n}} {{tclk}})
 Rclk    clks  clkp   50
 Iref    0     irefp  20u
-Rref    irefp 0      1meg
+Rref    irefp 0      1g
 Cref    irefp 0      0.5p
 Vrange  rngs  0      PWL(0 0 200n {{vdd}})
 Rrange  rngs  rngp   1k

@@ -172,7 +172,7 @@ The ff_cold figures agree with the last 2.5 us of its 5 us records within 0.01 d
 
 With the merged extraction CI still needed more than the 200 minutes of CPU that a two-core machine can give it in two hours, because fm_tone grew to two 3 us records and the ten mismatch samples, the model bench and a planted fault each run the FM ring again. Three changes brought it down, each measured on single runs before it was taken.
 
-The whole-filter transient benches use KLU. At ss_cold the default solver spent 41.5 of 97 s factoring the matrix over the same 8,400 time points and 30,300 iterations that tt needed in 52 s, and with KLU both corners took about 50 s (first 0.5 us of fm_ring). The ring benches and fm_tone run at a reltol of 3e-4 instead of the configuration's 1e-4, a third less time. At tt this moved fm_ring's f0 by +0.01% and Q by -0.15% and fm_tone's supply rejection by +0.23 dB. A reltol of 1e-3 was tried and set aside: fm_ring's Q moved by +1.2% at ff_cold, am_ring stopped with a time step too small on the supply inductor, and fm_tone's supply record was left 3.4% unexplained. The AM record ends at 58 us instead of 66 us. The bench-length test of the ring fit reads Q within 1% at 50 samples for Q 16 to 28 and f0 1.5% either side, and failed at 38 and 45 samples. am_ring's largest step stays at 5 ns, because at 20 ns the run stopped on the supply inductor.
+The whole-filter transient benches use KLU. At ss_cold the default solver spent 41.5 of 97 s factoring the matrix over the same 8,400 time points and 30,300 iterations that tt needed in 52 s, and with KLU both corners took about 50 s (first 0.5 us of fm_ring). The ring benches and fm_tone run at a reltol of 3e-4 instead of the configuration's 1e-4, a third less time. At tt this moved fm_ring's f0 by +0.01% and Q by -0.15% and fm_tone's supply rejection by +0.32 dB (section 19). A reltol of 1e-3 was tried and set aside: fm_ring's Q moved by +1.2% at ff_cold, am_ring stopped with a time step too small on the supply inductor, and fm_tone's supply record was left 3.4% unexplained. The AM record ends at 58 us instead of 66 us. The bench-length test of the ring fit reads Q within 1% at 50 samples for Q 16 to 28 and f0 1.5% either side, and failed at 38 and 45 samples. am_ring's largest step stays at 5 ns, because at 20 ns the run stopped on the supply inductor.
 
 Run C, `.ci/run` on a clean clone of commit 2a157f1, took 27.8 minutes of wall time and 174.6 minutes of CPU on 8 cores.
 
