@@ -11,11 +11,12 @@
 * Stimulus timing
 * -----------------------------------------------------------------------------
 * From the settled start the supply power is read over the 8 clock periods
-* before the step, and the ring over 35 samples after it.
+* before the step, and the ring over 30 samples after it.
 .param fclk  = 42.8meg
 .param tclk  = {1/fclk}
-.param tstep = 0.3u
-.param tstop = 1.17u
+.param tstep = 0.25u
+.param tstop = 1.0u
+.csparam tstop = {tstop}
 .param step  = 50m
 .param iref  = 20u
 
@@ -59,18 +60,19 @@ Xnext   vout clkp vcmp vddn 0                    next_stage
 set num_threads=1
 save v(vout) v(vins) v(vcms) v(xdut.p1) v(vddpin) i(vsense) @rcm[i]
 save v(xdut.vddsw) v(xdut.p1b) v(xdut.p1e) v(xdut.p1eb) v(xdut.p2) v(xdut.p2b) v(xdut.p2e) v(xdut.p2eb)
-tran 0.1n 1.17u 0 0.5n
+tran 0.1n $&tstop 0 0.5n
 set wr_singlescale
 set wr_vecnames
 let vstep = v(vins) - v(vcms)
 wrdata ring.dat v(vout) vstep v(xdut.p1) v(vddpin) i(vsense)
 
-* vcm pin current, mean and RMS about it, over the 0.19 us before the step
-let window = (time ge 0.1u) & (time le 0.29u)
+* vcm pin current, mean and RMS about it, over the 0.187 us (eight clock
+* periods) before the step
+let window = (time ge 0.06u) & (time le 0.247u)
 let charge = integ(@rcm[i] * window)
-let icm_mean = charge[length(charge) - 1] / 0.19u
+let icm_mean = charge[length(charge) - 1] / 0.187u
 let spread = integ((@rcm[i] - icm_mean)^2 * window)
-let icm_rms = sqrt(spread[length(spread) - 1] / 0.19u)
+let icm_rms = sqrt(spread[length(spread) - 1] / 0.187u)
 let icm_mean_ua = 1e6 * icm_mean
 let icm_rms_ua = 1e6 * icm_rms
 if (abs(icm_mean_ua) < 1e4) & (icm_rms_ua > 0) & (icm_rms_ua < 1e5)

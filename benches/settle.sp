@@ -16,6 +16,7 @@
 .param tclk  = {1/fclk}
 .param tstep = 0.15u
 .param tstop = 0.75u
+.param step  = 100m
 
 * -----------------------------------------------------------------------------
 * Supply, shared with the receiver logic
@@ -38,7 +39,7 @@ Vrange  rngs  0     {vdd}
 Rrange  rngs  rngp  1k
 Vcm     vcms  0     {vdd/2}
 Rcm     vcms  vcmp  100
-Vstep   vins  vcms  PWL(0 0 {tstep} 0 {tstep+1n} 100m)
+Vstep   vins  vcms  PWL(0 0 {tstep} 0 {tstep+1n} {step})
 Rin     vins  vinp  330
 
 * -----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # =============================================================================
 import importlib.util
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -304,6 +305,27 @@ def test_project_includes_become_absolute(tmp_path):
     assert f".include {bench.ROOT / 'cells/purif.spice'}" in text
     assert ".include /abs/file.lib" in text
     assert text.splitlines()[1] == ".include /h/header.spice"
+
+
+def test_compose_sets_named_params_and_fails_on_a_missing_one(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.param tstep = 0.25u\n.param tstop  = 1.0u\n.param step = 50m\n.end\n")
+    text = bench.compose(deck, "/h/header.spice", "/h/cells.spice", bench.RING_TIMING)
+    assert ".param tstep = 0.05u" in text.splitlines()
+    assert ".param tstop = 0.66u" in text.splitlines()
+    assert ".param step = 50m" in text.splitlines()
+    with pytest.raises(bench.BenchError, match="no .param line for tfit"):
+        bench.compose(deck, "/h/header.spice", "/h/cells.spice", {"tfit": "1u"})
+
+
+def test_model_ring_timing_fits_the_ring_bench():
+    # The model's ring keeps fm_ring's step and stop names, and its window
+    # still holds the 24 samples the comparison reads
+    deck = (bench.ROOT / "benches/fm_ring.sp").read_text()
+    for name in bench.RING_TIMING:
+        assert re.search(rf"^\.param\s+{name}\s*=", deck, flags=re.M)
+    step, stop = (float(bench.RING_TIMING[name].rstrip("u")) * 1e-6 for name in ("tstep", "tstop"))
+    assert int((stop - step) * 42.8e6) - 2 == 24
 
 
 # -----------------------------------------------------------------------------

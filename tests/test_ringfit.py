@@ -149,8 +149,9 @@ def bench_count(name):
     params = {key: spice_number(value)
               for key, value in re.findall(r"^\.param\s+(\w+)\s*=\s*([-+0-9.e]+\w*)\s*$",
                                            deck, flags=re.M)}
-    stop = spice_number(re.search(r"^tran\s+\S+\s+(\S+)", deck, flags=re.M).group(1))
-    assert stop == params["tstop"], f"{name}: tran stops at {stop}, tstop is {params['tstop']}"
+    stop = re.search(r"^tran\s+\S+\s+(\S+)", deck, flags=re.M).group(1)
+    if stop != "$&tstop":
+        assert spice_number(stop) == params["tstop"], f"{name}: tran stops at {stop}, tstop is {params['tstop']}"
     return int((params["tstop"] - params["tstep"]) * params["fclk"]) - SETTLE_PERIODS
 
 

@@ -6,7 +6,8 @@
 
 iref:    the FM ring at tt with 18, 20 and 22 uA into the iref pin.
 level:   the FM ring with a 500 mV and a 50 mV step, and the tone bench with
-         25 mV and 2.5 mV at the input, at tt and ss_cold.
+         25 mV and 2.5 mV at the input, at tt and ss_cold, and the settle
+         bench with 500, 100 and 20 mV steps at tt.
 powerup: the power-up bench from the supply ramp to 7 us at every corner,
          with the time until vout stays within 1 mV of its settled level.
 
@@ -40,6 +41,9 @@ CASES = {
         "tt_tone_2.5m":      ("fm_tone", "tt", {"signal": "2.5m"}),
         "ss_cold_tone_25m":  ("fm_tone", "ss_cold", {"signal": "25m"}),
         "ss_cold_tone_2.5m": ("fm_tone", "ss_cold", {"signal": "2.5m"}),
+        "tt_settle_500m":    ("settle", "tt", {"step": "500m"}),
+        "tt_settle_100m":    ("settle", "tt", {"step": "100m"}),
+        "tt_settle_20m":     ("settle", "tt", {"step": "20m"}),
     },
     "powerup": {corner: ("powerup_long", corner, {"tstop": "7u"})
                 for corner in ("tt", "ss_cold", "ss_hot", "ff_cold")},
@@ -47,6 +51,7 @@ CASES = {
 FIGURES = {
     "fm_ring":      ["f0_mhz", "q", "power_mw", "idd_ma"],
     "fm_tone":      ["gain_db", "phase_deg", "vout_mv", "v2_ratio", "psr_db"],
+    "settle":       ["a1_error_pct", "a2_error_pct"],
     "powerup_long": ["powerup_settle_us", "powerup_ring_mv", "powerup_f0_mhz", "powerup_q",
                      "powerup_level_mv"],
 }

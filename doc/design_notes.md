@@ -180,3 +180,27 @@ Run C, `.ci/run` on a clean clone of commit 2a157f1, took 27.8 minutes of wall t
 ## 21. Layout builds racing on the kit's temporary file
 
 A clean-clone CI run of commit 85ca7e3 failed the op-amp configuration: the planted fault layout_resistor_via reported that its build had failed, with the kit's PCell library unable to find /tmp/bondpad_code_pre.py. The library writes a preprocessed module under the temporary directory and deletes it once loaded, and the sign-off builds the two planted layout faults at once, each with `make layout`. Run C had passed the same faults by chance. Four KLayout builds of the core started together failed 4 times in 24 with that error, and 24 times in 24 succeeded with a temporary directory of their own. The Makefile now gives KLayout `TMPDIR=build/klayout_tmp` of the tree it builds in.
+
+## 22. Supply pins, tail1 crossings and n-well capacitance
+
+The vdda and vss port labels sat on a 0.8 um and a 1.4 um Metal2 row track. At the 2 mA/um of the SG13G2 Process Specification (section 2.15) these carry 1.6 and 2.8 mA, against the core's 2.84 mA, so a supply landed on the labelled track would have run it up to 1.8 times over. Only the 1.6 um Metal3 trunks are sized for the whole core. Each supply is now labelled on the Metal3 of both its trunks, at the trunk's widest Via2 crossing. Magic reads a Metal3 text (datatype 25) as a port of the Metal3 below it and not of the Metal2 there: the same label moved over the vdda Metal2 track, clear of any Metal3, left the vdda port open in LVS.
+
+tail1 carries 0.32 mA at the ff_cold operating point. In the tail row and the input-pair row it reached its trunk through a single Via2 cut, at 80% of a cut's figure. Its tracks are now 0.7 um wide, which fits two cuts at each crossing. The layout script refuses to build when a tail1 track, crossing or trunk falls below its figure, or when any checked crossing has fewer than two cuts. The unity-gain frequency moved by less than 0.01% and the phase margins by at most 0.03 degrees (signoff run of signoff/opamp.toml before and after, commits fbf1b1d and ba40ff2).
+
+Magic's extraction holds no well-to-substrate capacitance. The kit's nearest figures are those of the isolation box's n-well-to-substrate diode (ddnwpsub) in its ngspice diode library, listed below.
+
+| Term      | Capacitance at 0 V     | Grading coefficient | Built-in potential, V |
+|-----------|------------------------|---------------------|-----------------------|
+| Area      | 70.13 aF/um²           | 0.3874              | 0.336                 |
+| Perimeter | 471.3 aF/um            | 0.2843              | 0.637                 |
+| Corners   | 14.4 um at 389.8 aF/um | 0.3029              | 0.51                  |
+
+The following table gives each well's capacitance at its operating point over the four corners, against the wiring of the merged extraction and the devices on the node.
+
+| Node  | Well area, um² | Well perimeter, um | Well capacitance, fF | Other capacitance, fF |
+|-------|----------------|--------------------|----------------------|-----------------------|
+| v1    | 147.1          | 48.9               | 22.5 to 25.6         | 503 to 519            |
+| tail2 | 219.2          | 59.4               | 25.9 to 28.2         | 99 to 103             |
+| vrep  | 74.5           | 38.3               | 17.2 to 19.5         | 99                    |
+
+On tail2 and vrep the wells are a fifth to a quarter of what the netlist holds, so they were tried in the op-amp bench. With the kit's diode on the three nodes in a scratch copy of opamp_ac, the unity-gain frequency rose by 0.1 to 0.6%, the FM phase margin fell by 0.3 to 0.7 degrees (59.26 degrees at ff_cold against the specification's 55) and the AM margin by at most 0.23 degrees. Alone at ff_cold, the v1 well lowered the unity-gain frequency by 2.3% and the vrep well raised it by 2.4%, so the sum depends on both estimates. At twice the estimate the ff_cold FM margin read 58.39 degrees. The wells are small against the limits and stay out of the benches.
