@@ -199,7 +199,7 @@ def test_fit_tone_ring_reads_right_or_fails(level, ring_frequency, q, request):
     # than read a wrong amplitude
     if level is EARLY_SUPPLY and ring_frequency == FTONE:
         request.applymarker(pytest.mark.xfail(
-            strict=False,
+            strict=True,
             reason="listed miss: with the ring on the tone's own frequency, the free-pole "
                    "fit at the supply level reads 0.105 dB off at 68 samples, 1.75 times "
                    "the 0.06 dB standard error that the fit accepts"))
