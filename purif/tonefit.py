@@ -16,6 +16,9 @@ EXPLAINED       = 1e-7   # plain-fit residual over the record's RMS that leaves 
 RING_PARAMETERS = 7      # tone 2, constant 1, ring amplitude 2, pole 2
 ALIASED         = 0.01   # harmonic column norm left beside the others, below which it is dropped
 MAX_HARMONIC    = 0.05   # second harmonic over the tone, above which it is taken for a limit cycle
+LATER_START     = 2.0    # ring time constants from the window start to the second fit's start
+MAX_MOVE_DB     = 0.1    # change of a reading from that later start
+MAX_MOVE_DEG    = 0.66   # phase change that moves a complex reading as far as 0.1 dB
 
 
 @dataclass
@@ -183,3 +186,44 @@ def fit_tone_ring(instants, samples, frequency, pole=None):
                             f"for a fit residual of {fit.residual * 1e3:.3g} mV")
     return fit
 
+
+# -----------------------------------------------------------------------------
+# Readings checked from a later window start
+# -----------------------------------------------------------------------------
+def later_offset(fit):
+    """Samples from the window start to the start of the second fit.
+
+    A ring whose frequency drifts biases the tone by an amount that falls with
+    the ring, so the second fit starts where the ring has decayed and searches
+    its own pole. At the first fit's pole it would repeat the first fit's bias.
+    One time constant was too close: the second reading kept half the bias, and
+    readings of the tt records up to 0.19 dB off passed.
+    """
+    if not 0 < fit.radius < 1:
+        return 1
+    return max(1, int(np.ceil(-LATER_START / np.log(fit.radius))))
+
+
+def wrapped_degrees(angle):
+    """Angle in degrees wrapped to (-180, 180]."""
+    return float(180 - (180 - angle) % 360)
+
+
+def check_move(name, first, later, unit):
+    """Refuse a reading that the second fit moves by more than the limit.
+
+    unit is "dB" for readings in dB, "ratio" for amplitudes and their ratios
+    (compared in dB) and "deg" for phases.
+    """
+    if unit == "deg":
+        move, limit = wrapped_degrees(later - first), MAX_MOVE_DEG
+    elif unit == "dB":
+        move, limit = later - first, MAX_MOVE_DB
+    elif unit == "ratio":
+        with np.errstate(all="ignore"):
+            move, limit = 20 * np.log10(np.float64(later) / first), MAX_MOVE_DB
+        unit = "dB"
+    else:
+        raise ValueError(f"unit must be dB, ratio or deg, not {unit}")
+    if not abs(move) <= limit:
+        raise WaveformError(f"{name} moves by {move:+.3g} {unit} (limit {limit:g} {unit})")

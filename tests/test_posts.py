@@ -85,18 +85,27 @@ def test_ring_post_rejects_unknown_mode(tmp_path):
 # tone_post.py
 # -----------------------------------------------------------------------------
 TONE_NAMES = ["time", "v(vout)", "v(vinp)", "v(vddpin)", "v(p1)", "v(v2)"]
+BENCH      = 129  # clock periods of the bench's 3.0 us records
+RECORD     = 236  # clock periods of 5.5 us records
 
 
-def write_tones(folder, frequency=10.7e6, start=1.1e-6, periods=129, skew=0.0):
+def write_tones(folder, frequency=10.7e6, start=1.1e-6, periods=RECORD, skew=0.0, lag=1.0,
+                drift=0.0, onset_radius=None):
     """Signal gain 20 (26.02 dB), supply gain 0.5 (PSR 32.04 dB), v2 at 1.5 times vout.
 
-    The output carries 3 mV of the tone's second harmonic besides.
+    The output lags vin by lag (rad) and carries 3 mV of the tone's second
+    harmonic besides.
 
     Both runs share a start-up ring of 0.6 V at the filter's pole, over a hundred
-    times the supply response. Before start the output follows other poles.
+    times the supply response, and its frequency lies drift rad a sample above
+    the pole's at the record start, a shift that decays with 1.15 us. Before
+    start the output follows other poles. The supply onset ring decays with the
+    filter's pole, or with onset_radius a sample where given.
     """
     theta = 2 * np.pi * 10.72e6 / FS
     log_radius = -theta / np.sqrt(4 * 21.5 ** 2 - 1)
+    shift_decay = np.exp(-1 / (FS * 1.15e-6))
+    onset_log_radius = log_radius if onset_radius is None else np.log(onset_radius)
     for name, sign in [("tone_plus.dat", 1.0), ("tone_minus.dat", -1.0)]:
         clock = Record(FS, periods, seed=2 if sign > 0 else 5)
         clock.time = np.union1d(clock.time, clock.instants)
@@ -107,10 +116,11 @@ def write_tones(folder, frequency=10.7e6, start=1.1e-6, periods=129, skew=0.0):
         vdd = 3.3 + sign * 0.01 * wave + 0.05 * p1 / 3.3
 
         n = np.arange(periods)
-        held = np.cos(2 * np.pi * frequency * clock.instants + 0.4 - 1.0)
-        startup = 0.6 * np.exp(log_radius * n) * np.cos(theta * n + 0.8)
+        held = np.cos(2 * np.pi * frequency * clock.instants + 0.4 - lag)
+        ring_phase = theta * n + drift * (1 - shift_decay ** n) / (1 - shift_decay) + 0.8
+        startup = 0.6 * np.exp(log_radius * n) * np.cos(ring_phase)
         startup[clock.instants < start] = 0.3 * np.cos(1.1 * n[clock.instants < start])
-        onset = sign * 2e-3 * np.exp(log_radius * n) * np.cos(theta * n + 2.0)
+        onset = sign * 2e-3 * np.exp(onset_log_radius * n) * np.cos(theta * n + 2.0)
         harmonic = 0.003 * np.cos(4 * np.pi * frequency * clock.instants + 0.3)
         output = 0.5 * held + harmonic + sign * 0.005 * np.cos(2 * np.pi * frequency * clock.instants)
         vout = clock.held(1.65 + output + startup + onset, np.full(periods, 1.65))
@@ -119,25 +129,81 @@ def write_tones(folder, frequency=10.7e6, start=1.1e-6, periods=129, skew=0.0):
         write_dat(folder / name, TONE_NAMES, [clock.time + delay, vout, vin, vdd, p1, v2])
 
 
+def refusals(result):
+    """{figure: reason} from the post's lines on stderr."""
+    found = {}
+    for line in result.stderr.splitlines():
+        name, reason = line.removeprefix("tone_post: ").split(" refused: ", 1)
+        found[name] = reason
+    return found
+
+
 def test_tone_post(tmp_path):
     write_tones(tmp_path)
-    result = figures(run_post("tone_post.py", tmp_path))
-    assert list(result) == ["gain_db", "psr_db", "vout_mv", "v2_ratio"]
-    assert result["gain_db"] == pytest.approx(26.0206, abs=1e-3)
-    assert result["psr_db"] == pytest.approx(32.0412, abs=1e-3)
-    assert result["vout_mv"] == pytest.approx(500.0, rel=1e-4)
-    assert result["v2_ratio"] == pytest.approx(1.5, rel=1e-4)
+    result = run_post("tone_post.py", tmp_path)
+    found = figures(result)
+    assert list(found) == ["gain_db", "psr_db", "vout_mv", "v2_ratio", "phase_deg"]
+    assert found["gain_db"] == pytest.approx(26.0206, abs=1e-3)
+    assert found["psr_db"] == pytest.approx(32.0412, abs=1e-3)
+    assert found["vout_mv"] == pytest.approx(500.0, rel=1e-4)
+    assert found["v2_ratio"] == pytest.approx(1.5, rel=1e-4)
+    assert found["phase_deg"] == pytest.approx(-57.2958, abs=1e-3)
+    assert result.stderr == ""
 
 
 def test_tone_post_options(tmp_path):
     # A window from 0.3 us takes in the other poles before 0.8 us and fails
-    write_tones(tmp_path, frequency=10.5e6, start=0.8e-6, periods=120)
+    write_tones(tmp_path, frequency=10.5e6, start=0.8e-6, periods=RECORD - 10)
     result = figures(run_post("tone_post.py", tmp_path, "--start-us", "0.8",
                               "--frequency-mhz", "10.5"))
     assert result["gain_db"] == pytest.approx(26.0206, abs=1e-3)
     assert result["psr_db"] == pytest.approx(32.0412, abs=1e-3)
     assert_failed(run_post("tone_post.py", tmp_path, "--start-us", "0.3",
                            "--frequency-mhz", "10.5"), "tone_post:")
+
+
+def test_tone_post_phase_wraps(tmp_path):
+    # An output 3.3 rad behind vin is 170.924 degrees ahead of it
+    write_tones(tmp_path, lag=3.3)
+    found = figures(run_post("tone_post.py", tmp_path))
+    assert found["phase_deg"] == pytest.approx(170.9237, abs=1e-3)
+
+
+def test_tone_post_refuses_bench_length_records(tmp_path):
+    # The second window of a 3.0 us record is too short to check any figure
+    write_tones(tmp_path, periods=BENCH)
+    result = run_post("tone_post.py", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    reasons = refusals(result)
+    assert list(reasons) == ["gain_db", "psr_db", "vout_mv", "v2_ratio", "phase_deg"]
+    assert all("cannot check it" in reason for reason in reasons.values())
+
+
+def test_tone_post_keeps_signal_figures_beside_refused_supply(tmp_path):
+    # An onset ring that grows in the supply response alone
+    write_tones(tmp_path, onset_radius=1.01)
+    result = run_post("tone_post.py", tmp_path)
+    found = figures(result)
+    assert list(found) == ["gain_db", "vout_mv", "v2_ratio", "phase_deg"]
+    assert found["gain_db"] == pytest.approx(26.0206, abs=1e-3)
+    assert found["v2_ratio"] == pytest.approx(1.5, rel=1e-4)
+    assert list(refusals(result)) == ["psr_db"]
+    assert "supply fit: ring pole at 10.72 MHz" in refusals(result)["psr_db"]
+
+
+def test_tone_post_refuses_figures_that_move(tmp_path):
+    # A start-up ring that drifts in frequency, read from 0.5 us on 150 periods:
+    # gain, vout and psr read 0.15 dB low and move by 0.125 dB from 1.65 us on
+    write_tones(tmp_path, start=0.5e-6, periods=150, drift=0.08)
+    result = run_post("tone_post.py", tmp_path, "--start-us", "0.5")
+    found = figures(result)
+    assert list(found) == ["v2_ratio", "phase_deg"]
+    assert found["v2_ratio"] == pytest.approx(1.5, rel=0.0116)
+    assert found["phase_deg"] == pytest.approx(-57.2958, abs=0.66)
+    reasons = refusals(result)
+    assert list(reasons) == ["gain_db", "psr_db", "vout_mv"]
+    for name, reason in reasons.items():
+        assert reason.startswith(f"{name} moves by +0.1")
 
 
 def test_tone_post_rejects_garbled_record(tmp_path):

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import damped
-from purif.tonefit import fit_tone, fit_tone_ring
+from purif.tonefit import Tone, check_move, fit_tone, fit_tone_ring, later_offset, wrapped_degrees
 from purif.waveform import WaveformError, sample
 
 FS     = 42.8e6
@@ -30,6 +30,18 @@ SUPPLY = dict(tone=5.6e-3, ring=2.2e-3, noise=20e-6)
 CHIRP_END   = 10.83e6
 CHIRP_Q     = 22
 CHIRP_SHIFT = -0.0144
+
+# The same ring in the 6 us tt records from the settled start, fitted from
+# 1.1 to 3.0 us with a drifting frequency: 120 mV beside the 514 mV tone, Q 27,
+# and 0.0158 rad a sample above its final 10.70 MHz, a shift that decays with
+# 1.15 us. The supply response rides on the same trajectory, 6.3 mV beside
+# 3.1 mV of ring. The tone fit reads the tt signal 0.14 dB low from 1.1 to
+# 3.0 us, and 0.12 dB low on this drift rebuilt with the record's own tone
+# and ring phase.
+DRIFT        = dict(end=10.70e6, q=27, shift=0.0158, shift_time=1.15e-6)
+DRIFT_SIGNAL = dict(tone=0.51, ring=0.12, noise=0.2e-3)
+DRIFT_SUPPLY = dict(tone=6.3e-3, ring=3.1e-3, noise=20e-6)
+RING_PHASES  = 12
 
 
 def tone(time, amplitude, phase, frequency=FTONE):
@@ -266,16 +278,28 @@ def test_fit_tone_ring_rejects_unexplained_component():
         fit_tone_ring(instants, values, FTONE)
 
 
-def chirped(count, ring_amplitude, shift, noise=SIGNAL["noise"]):
-    """Tone beside a ring whose frequency ends at CHIRP_END, shift rad a sample off at n = 0."""
+def chirped(count, ring_amplitude, shift, noise=SIGNAL["noise"], tone_amplitude=SIGNAL["tone"],
+            ring_phase=2.0, end=CHIRP_END, q=CHIRP_Q, shift_time=None, seed=3):
+    """Tone beside a ring whose frequency ends at end, shift rad a sample off at n = 0.
+
+    The shift decays with the ring, or with the time constant shift_time (s).
+    """
     n = np.arange(count)
-    angle = 2 * np.pi * CHIRP_END / FS
-    radius = np.exp(-angle / np.sqrt(4 * CHIRP_Q ** 2 - 1))
-    phase = angle * n + shift * (1 - radius ** n) / (1 - radius) + 2.0
+    angle = 2 * np.pi * end / FS
+    radius = np.exp(-angle / np.sqrt(4 * q ** 2 - 1))
+    decay = radius if shift_time is None else np.exp(-1 / (FS * shift_time))
+    phase = angle * n + shift * (1 - decay ** n) / (1 - decay) + ring_phase
     instants = START + (n + 0.3) / FS
-    values = (1.65 + tone(instants, SIGNAL["tone"], 0.7) + ring_amplitude * radius ** n * np.cos(phase)
-              + noise * np.random.default_rng(3).standard_normal(count))
+    values = (1.65 + tone(instants, tone_amplitude, 0.7)
+              + ring_amplitude * radius ** n * np.cos(phase)
+              + noise * np.random.default_rng(seed).standard_normal(count))
     return instants, values
+
+
+def drifting(level, count, ring_phase, seed=3):
+    """The tt drift at a level, with the ring at one phase against the tone."""
+    return chirped(count, level["ring"], DRIFT["shift"], level["noise"], level["tone"], ring_phase,
+                   DRIFT["end"], DRIFT["q"], DRIFT["shift_time"], seed)
 
 
 def test_fit_tone_ring_chirp_at_bench_window():
@@ -359,3 +383,155 @@ def test_fit_tone_ring_rejects_garbled_record():
 
     with pytest.raises(WaveformError, match="15 tone samples"):
         fit_tone_ring(instants[:15], values[:15], FTONE)
+
+
+# -----------------------------------------------------------------------------
+# Readings checked from a later window start
+# -----------------------------------------------------------------------------
+def checked(instants, values, offset=None):
+    """The fit, refused when a second fit from the later start moves it, as tone_post.py does."""
+    first = fit_tone_ring(instants, values, FTONE)
+    offset = later_offset(first) if offset is None else offset
+    later = fit_tone_ring(instants[offset:], values[offset:], FTONE)
+    check_move("tone", first.amplitude, later.amplitude, "ratio")
+    return first
+
+
+def ring_phases():
+    return [2 * np.pi * index / RING_PHASES for index in range(RING_PHASES)]
+
+
+LEVELS = [pytest.param(DRIFT_SIGNAL, id="signal"), pytest.param(DRIFT_SUPPLY, id="supply")]
+
+# Samples from the window start at 1.1 us to the ends of 3.0, 4.5 and 5.5 us
+DRIFT_COUNTS = [pytest.param(81, id="81"), pytest.param(146, id="146"), pytest.param(188, id="188")]
+
+
+@pytest.mark.parametrize("level", LEVELS)
+def test_drift_biases_the_fit_at_bench_length(level):
+    # The fit's own limits accept readings more than 0.1 dB off
+    errors = []
+    for seed, ring_phase in enumerate(ring_phases(), 3):
+        try:
+            fit = fit_tone_ring(*drifting(level, bench_count(), ring_phase, seed), FTONE)
+        except WaveformError:
+            continue
+        errors.append(db_error(fit, level["tone"]))
+    assert max(errors) > 0.1
+
+
+@pytest.mark.parametrize("count", DRIFT_COUNTS)
+@pytest.mark.parametrize("level", LEVELS)
+def test_checked_fit_of_drifting_ring_reads_right_or_fails(level, count, request):
+    if level is DRIFT_SUPPLY and count == 146:
+        request.applymarker(pytest.mark.xfail(
+            strict=True,
+            reason="listed miss: at 146 samples one supply-level ring phase in twelve reads "
+                   "0.104 dB high, and the second fit, which keeps some of that bias, moves it "
+                   "by only 0.079 dB"))
+    read = 0
+    for seed, ring_phase in enumerate(ring_phases(), 3):
+        instants, values = drifting(level, count, ring_phase, seed)
+        try:
+            fit = checked(instants, values)
+        except WaveformError:
+            continue
+        assert db_error(fit, level["tone"]) < 0.1, f"ring phase {ring_phase:.3g} rad"
+        read += 1
+
+    # The second fit needs the longer records, and on the longest it reads every phase
+    if count == 81:
+        assert read == 0
+    if count == 188:
+        assert read == RING_PHASES
+
+
+def test_second_fit_at_the_first_pole_repeats_the_bias():
+    # The second fit searches its own pole, because at the first fit's pole it
+    # moves a reading 0.1 dB off by less than 0.02 dB
+    biased = 0
+    for seed, ring_phase in enumerate(ring_phases(), 3):
+        instants, values = drifting(DRIFT_SIGNAL, bench_count(), ring_phase, seed)
+        first = fit_tone_ring(instants, values, FTONE)
+        if db_error(first, DRIFT_SIGNAL["tone"]) < 0.1:
+            continue
+        biased += 1
+        offset = later_offset(first) // 2
+        pole = (first.radius, first.angle)
+        later = fit_tone_ring(instants[offset:], values[offset:], FTONE, pole)
+        assert abs(20 * np.log10(later.amplitude / first.amplitude)) < 0.02
+    assert biased >= 2
+
+
+def test_second_fit_one_time_constant_later_is_too_close():
+    # At the supply level on 110 samples, a second fit one ring time constant
+    # later passes readings more than 0.1 dB off. Two time constants later it
+    # has too few samples left, and they are refused.
+    slipped = 0
+    for seed, ring_phase in enumerate(ring_phases(), 3):
+        instants, values = drifting(DRIFT_SUPPLY, 110, ring_phase, seed)
+        first = fit_tone_ring(instants, values, FTONE)
+        if db_error(first, DRIFT_SUPPLY["tone"]) < 0.1:
+            continue
+        try:
+            checked(instants, values, later_offset(first) // 2)
+            slipped += 1
+        except WaveformError:
+            pass
+        with pytest.raises(WaveformError):
+            checked(instants, values)
+    assert slipped >= 2
+
+
+# -----------------------------------------------------------------------------
+# Later-window check
+# -----------------------------------------------------------------------------
+# Each unit with a first reading, one moved by 0.8 of the limit and one by 1.2
+MOVES = [
+    pytest.param("dB",    26.0,  26.08,                   26.12,                   "0.12 dB",
+                 id="dB"),
+    pytest.param("ratio", 0.5,   0.5 * 10 ** (0.08 / 20), 0.5 * 10 ** (0.12 / 20), "0.12 dB",
+                 id="ratio"),
+    pytest.param("deg",   179.8, -179.672,                -179.408,                "0.792 deg",
+                 id="deg-across-180"),
+]
+
+
+@pytest.mark.parametrize("unit, first, within, beyond, moved", MOVES)
+def test_check_move_both_ways(unit, first, within, beyond, moved):
+    check_move("figure", first, within, unit)
+    check_move("figure", within, first, unit)
+    with pytest.raises(WaveformError, match=rf"figure moves by \+{moved}"):
+        check_move("figure", first, beyond, unit)
+    with pytest.raises(WaveformError, match=rf"figure moves by -{moved}"):
+        check_move("figure", beyond, first, unit)
+
+
+def test_check_move_limit_is_a_tenth_of_a_db():
+    check_move("gain_db", 26.0, 26.0999, "dB")
+    with pytest.raises(WaveformError):
+        check_move("gain_db", 26.0, 26.1001, "dB")
+
+
+@pytest.mark.parametrize("first, later", [(0.5, np.nan), (0.5, -0.5), (0.0, 0.5), (np.inf, 0.5)])
+def test_check_move_refuses_readings_it_cannot_compare(first, later):
+    with pytest.raises(WaveformError, match="moves by"):
+        check_move("vout_mv", first, later, "ratio")
+
+
+def test_check_move_rejects_unknown_unit():
+    with pytest.raises(ValueError, match="unit"):
+        check_move("gain_db", 26.0, 26.0, "V")
+
+
+def test_later_offset_is_two_ring_time_constants():
+    # A ring that falls by e in 34.4 samples
+    fit = Tone(0.5, 0.0, 1.65, 100, radius=np.exp(-1 / 34.4), angle=1.6)
+    assert later_offset(fit) == 69
+    assert later_offset(Tone(0.5, 0.0, 1.65, 100)) == 1
+
+
+@pytest.mark.parametrize("angle, wrapped", [(180, 180), (-180, 180), (190, -170), (-190, 170),
+                                            (540, 180), (-57.3, -57.3), (359, -1), (0, 0)])
+def test_wrapped_degrees(angle, wrapped):
+    assert wrapped_degrees(angle) == pytest.approx(wrapped, abs=1e-9)
