@@ -226,4 +226,4 @@ def check_move(name, first, later, unit):
     else:
         raise ValueError(f"unit must be dB, ratio or deg, not {unit}")
     if not abs(move) <= limit:
-        raise WaveformError(f"{name} moves by {move:+.3g} {unit} (limit {limit:g} {unit})")
+        raise WaveformError(f"{name} moves by {move:+.4g} {unit} (limit {limit:g} {unit})")

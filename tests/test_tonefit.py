@@ -404,16 +404,18 @@ def ring_phases():
 LEVELS = [pytest.param(DRIFT_SIGNAL, id="signal"), pytest.param(DRIFT_SUPPLY, id="supply")]
 
 # Samples from the window start at 1.1 us to the ends of 3.0, 4.5 and 5.5 us
-DRIFT_COUNTS = [pytest.param(81, id="81"), pytest.param(146, id="146"), pytest.param(188, id="188")]
+SHORT        = 81
+DRIFT_COUNTS = [pytest.param(SHORT, id="81"), pytest.param(146, id="146"),
+                pytest.param(188, id="188")]
 
 
 @pytest.mark.parametrize("level", LEVELS)
-def test_drift_biases_the_fit_at_bench_length(level):
+def test_drift_biases_the_fit_of_short_records(level):
     # The fit's own limits accept readings more than 0.1 dB off
     errors = []
     for seed, ring_phase in enumerate(ring_phases(), 3):
         try:
-            fit = fit_tone_ring(*drifting(level, bench_count(), ring_phase, seed), FTONE)
+            fit = fit_tone_ring(*drifting(level, SHORT, ring_phase, seed), FTONE)
         except WaveformError:
             continue
         errors.append(db_error(fit, level["tone"]))
@@ -440,7 +442,7 @@ def test_checked_fit_of_drifting_ring_reads_right_or_fails(level, count, request
         read += 1
 
     # The second fit needs the longer records, and on the longest it reads every phase
-    if count == 81:
+    if count == SHORT:
         assert read == 0
     if count == 188:
         assert read == RING_PHASES
@@ -451,7 +453,7 @@ def test_second_fit_at_the_first_pole_repeats_the_bias():
     # moves a reading 0.1 dB off by less than 0.02 dB
     biased = 0
     for seed, ring_phase in enumerate(ring_phases(), 3):
-        instants, values = drifting(DRIFT_SIGNAL, bench_count(), ring_phase, seed)
+        instants, values = drifting(DRIFT_SIGNAL, SHORT, ring_phase, seed)
         first = fit_tone_ring(instants, values, FTONE)
         if db_error(first, DRIFT_SIGNAL["tone"]) < 0.1:
             continue
