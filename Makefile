@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
 .PHONY: help setup cells ring test pytest signoff bench psr-paths plots model-records merge-check pins \
-        iref level powerup clean
+        tone iref level powerup clean
 
 help:
 	@echo "make ring          FM ring of the whole filter at CORNER (default tt)"
@@ -26,6 +26,8 @@ help:
 	@echo "                   3.6 V and the section's area estimate, into runs/"
 	@echo "make model-records model bench at every corner, then responses, intermodulation,"
 	@echo "                   mismatch spread and the cascade budget into runs/"
+	@echo "make tone          tone bench at every corner (gain, supply rejection, A2 swing),"
+	@echo "                   into runs/"
 	@echo "make iref          FM ring at tt with 18, 20 and 22 uA into iref, into runs/"
 	@echo "make level         FM ring and tone at the rated level and 20 dB below, tt and"
 	@echo "                   ss_cold, into runs/"
@@ -145,8 +147,8 @@ pins: setup cells layout extraction
 	$(PYTHON) tools/pins.py
 	$(PYTHON) tools/area.py
 
-# Reference current, level and power-up, four runs at a time
-iref level powerup: setup cells layout extraction
+# Tone, reference current, level and power-up, four runs at a time
+tone iref level powerup: setup cells layout extraction
 	$(PYTHON) tools/conditions.py $@
 
 clean:

@@ -14,14 +14,17 @@
 * signs, from the settled start. Their half sum holds the signal and their
 * half difference the supply response, without the clock's own start-up
 * ring. At the rated level the filter's centre moves with the tone's
-* envelope while it builds up, so the fit window (tfit, given to
-* tone_post.py) opens at 1.1 us. Its 81 samples separate tone and ring up to
-* Q 28.
+* envelope while it builds up, and the readings settle over microseconds,
+* so the fit window (tfit, given to tone_post.py) opens at 1.1 us and a
+* second fit checks each reading two ring time constants later. The 188
+* samples leave that later fit the 81 that separate tone and ring at Q 28.
+* The records are too long for the sign-off's CPU time, so the bench runs
+* in the tone and level records (make tone, make level).
 .param fclk   = 42.8meg
 .param tclk   = {1/fclk}
 .param ftone  = 10.7meg
 .param tfit   = 1.1u
-.param tstop  = 3.0u
+.param tstop  = 5.5u
 .param signal = 25m
 .param ripple = 10m
 
@@ -71,12 +74,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
-tran 0.1n 3.0u 0 0.5n
+tran 0.1n 5.5u 0 0.5n
 wrdata tone_plus.dat v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
 alterparam ripple = -10m
 reset
 save v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
-tran 0.1n 3.0u 0 0.5n
+tran 0.1n 5.5u 0 0.5n
 wrdata tone_minus.dat v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
 .endc
 .end

@@ -106,8 +106,9 @@ The findings are listed in the order they were raised.
      - kT/C gives about 55 dB of dynamic range against the 60 dB stretch,
        and 3.5 times the capacitance would break the power row.
      - None. The stretch row stays printed with the model's figure.
-     - model dr_db (stretch fm_dr): 47.7 to 48.7 dB over the corners
-       (runs/model_corners.csv), kT/C and an estimate of the op-amp's noise
+     - model dr_db (stretch fm_dr): 47.8 to 48.8 dB over the corners in the
+       filter's sign-off run of commit 5354188, kT/C and an estimate of the
+       op-amp's noise
    * - S1
      - high
      - With Cf 26, C2 16 and Cb 32 units, A2 swings 1.41 times as far as A1
@@ -185,9 +186,10 @@ The findings and what covers each are listed below.
    * - F5
      - high
      - 19.86 mW at tt and up to 20.56 mW over the ten mismatch samples.
-     - Not closed. The replica now sits below the zero-resistor gate,
-       which trims the output-stage current, but tt reads 19.38 mW and one
-       of the ten samples 20.11 mW. Listed in the pending list.
+     - The replica sits below the zero-resistor gate, which trims the
+       output-stage current. With 20 uA delivered into iref (H1) tt reads
+       19.49 mW and the ten mismatch samples 18.50 to 19.95 mW (filter
+       sign-off run of commit 5354188).
      - fm_power, own row fm_power_mismatch on the ten samples
    * - F6
      - medium
@@ -303,7 +305,8 @@ the next revision of the design. Their rows name what covers them today.
        difference at release cancels part of Cq's damping.
      - Open. One reference with little in-band movement for the op-amps and
        switches, Q within 20 ± 10% with a 1 ohm and a 100 ohm vcm source.
-     - fm_q at every corner (pending), fm_q_mismatch
+     - fm_q at every corner and fm_q_mismatch (both pending); a row on
+       fm_ring with a 1 ohm vcm source comes with the Q revision
    * - G2
      - high
      - Cf samples v2 while A2 still lacks 0.32 to 0.44% of its step at
@@ -314,8 +317,9 @@ the next revision of the design. Their rows name what covers them today.
      - high
      - The settle bench reads residues and the x1 release against the vcm
        pin, not vcmf, and steps before vcmf has settled.
-     - Open. Measure against vcmf and step after 0.7 us.
-     - settle rows (pending)
+     - Open. Measure against vcmf once it has settled. The settle bench now
+       starts settled and steps at 0.15 us, but still reads the vcm pin.
+     - settle rows (pending); the Q revision moves them onto vcmf
    * - G4
      - high
      - The model reads Q 20.4 to 20.6 at every corner against the ring's 21.7
@@ -327,15 +331,19 @@ the next revision of the design. Their rows name what covers them today.
      - medium
      - Model tests compare farads at pytest's default absolute tolerance, so
        several checks are empty.
-     - Open. Compare in fF or with abs=0 and give known answers. The cmim
-       edge capacitance is now 40 aF/um as the kit gives it, where the
-       constant had been a million times too small.
-     - tests/test_model.py
+     - Capacitances are compared in fF against the kit's unit and edge
+       figures, and charges, variances and noise at abs=0, so that a factor
+       of 2 fails. The known answers for the noise sum, A1's loss share,
+       the finite-gain closed form and the dynamic range come with the Q
+       revision's model.
+     - tests/test_model.py (six changes to a copy of the model that no test
+       caught before now fail)
    * - G6
      - medium
      - The model applies FM supply rejection to AM.
-     - Open. AM figures at 455 kHz with AM bias.
-     - model records
+     - Open. AM figures at 455 kHz with AM bias come with the Q revision's
+       model. The datasheet marks the AM supply rejection as an FM figure.
+     - model records (not yet)
    * - G7
      - high
      - The output stage's 2 mA reached each Metal2 track through one Via1 a
@@ -390,8 +398,9 @@ the next revision of the design. Their rows name what covers them today.
      - medium
      - The bench's next-section stand-in draws less in-band current from the
        shared vcm pin than a real second section.
-     - Open. Two sections on transistors sharing vcm, clock, supply and bias.
-     - the next-stage load of every ring bench, which stays as it is
+     - Open. Two sections on transistors sharing vcm, clock, supply and
+       bias, as a recorded run of the Q revision.
+     - nothing yet; every ring bench keeps the next-section load
    * - G14
      - low
      - The output pin was v1 while every table said vout, value tables gave

@@ -15,6 +15,7 @@ FS     = 42.8e6
 FTONE  = 10.7e6
 START  = 0.5e-6
 DECK   = Path(__file__).resolve().parent.parent / "benches" / "fm_tone.sp"
+SHORT  = 81  # samples of the earlier 3 us bench from its 1.1 us window start
 
 # Levels of fm_tone at tt where its window opens: the half sum carries a 0.50 V
 # tone beside 0.25 V of start-up ring, the half difference a 5.6 mV supply
@@ -166,12 +167,20 @@ def test_fit_tone_ring_at_bench_length(ring_frequency, q):
 
 
 def test_bench_window_needs_its_length():
-    # Q 28 on the tone's own frequency: the bench's count separates tone and
-    # ring, and ten samples fewer do not
+    # The second fit starts two ring time constants after the window start,
+    # 72 samples at Q 28, and keeps the 81 samples that separate tone and ring
+    # there. The earlier record of 81 samples left it too few.
     count = bench_count()
-    assert fit_tone_ring(*level_samples(SIGNAL, count, FTONE, 28), FTONE).inflation < 40
-    with pytest.raises(WaveformError, match="too few to separate"):
-        fit_tone_ring(*level_samples(SIGNAL, count - 10, FTONE, 28), FTONE)
+    for q in (16, 20, 24, 28):
+        instants, values = level_samples(SIGNAL, count, FTONE, q)
+        offset = later_offset(fit_tone_ring(instants, values, FTONE))
+        assert count - offset >= SHORT, f"Q {q}: {count - offset} samples from the later start"
+        assert fit_tone_ring(instants[offset:], values[offset:], FTONE).inflation < 40
+
+    instants, values = level_samples(SIGNAL, SHORT, FTONE, 28)
+    offset = later_offset(fit_tone_ring(instants, values, FTONE))
+    with pytest.raises(WaveformError, match="samples"):
+        fit_tone_ring(instants[offset:], values[offset:], FTONE)
 
 
 def test_bench_deck_matches_window():
@@ -179,7 +188,7 @@ def test_bench_deck_matches_window():
     transients = deck_transients()
     assert len(transients) == 2
     assert all(stop == pytest.approx(deck_param("tstop")) for _, stop, _ in transients)
-    config = (DECK.parent.parent / "signoff" / "purif.toml").read_text()
+    config = (DECK.parent.parent / "tools" / "conditions.toml").read_text()
     start = re.search(r'tone_post\.py --start-us ([0-9.]+)', config).group(1)
     assert float(start) * 1e-6 == pytest.approx(deck_param("tfit"))
 
@@ -333,13 +342,13 @@ def test_fit_tone_ring_rejects_growing_ring():
 
 def test_fit_tone_ring_rejects_limit_cycles():
     # A toggle at half the clock, 10% of the tone, and a sustained oscillation
-    # beside the tone
-    instants, values = samples(bench_count(), 0.5, 0.25, 10.75e6, 22, noise=0.2e-3)
+    # beside the tone, in a record of 81 samples
+    instants, values = samples(SHORT, 0.5, 0.25, 10.75e6, 22, noise=0.2e-3)
     toggle = 0.05 * (-1.0) ** np.arange(len(values))
     with pytest.raises(WaveformError, match="second harmonic"):
         fit_tone_ring(instants, values + toggle, FTONE)
 
-    instants, values = samples(bench_count(), 0.5, 0.0, 10.75e6, 22, noise=0.2e-3)
+    instants, values = samples(SHORT, 0.5, 0.0, 10.75e6, 22, noise=0.2e-3)
     oscillation = 0.1 * np.cos(2 * np.pi * 10.9e6 * instants + 0.3)
     with pytest.raises(WaveformError, match="does not decay"):
         fit_tone_ring(instants, values + oscillation, FTONE)
@@ -349,6 +358,17 @@ def test_fit_tone_ring_rejects_limit_cycles():
                    "beside 0.25 V of decaying ring is fitted as one ring of Q 35, and the tone "
                    "reads 0.19 dB low with a residual of 0.86% of the record's RMS")
 def test_fit_tone_ring_limit_cycle_beside_ring_reads_right_or_fails():
+    instants, values = samples(SHORT, 0.5, 0.25, 10.75e6, 22, noise=0.2e-3)
+    oscillation = 0.1 * np.cos(2 * np.pi * 10.9e6 * instants + 0.3)
+    try:
+        fit = fit_tone_ring(instants, values + oscillation, FTONE)
+    except WaveformError:
+        return
+    assert db_error(fit, 0.5) < 0.1
+
+
+def test_fit_tone_ring_limit_cycle_beside_ring_at_bench_length():
+    # The same oscillation in the bench's longer record is refused or read right
     instants, values = samples(bench_count(), 0.5, 0.25, 10.75e6, 22, noise=0.2e-3)
     oscillation = 0.1 * np.cos(2 * np.pi * 10.9e6 * instants + 0.3)
     try:
@@ -366,7 +386,7 @@ def test_fit_tone_ring_rejects_short_record():
 
 def test_fit_tone_ring_rejects_noisy_tone():
     # Small against the ring's RMS, the noise is still 4% of the tone
-    instants, values = samples(bench_count(), 5e-3, 0.2, 10.6e6, 20, noise=0.2e-3)
+    instants, values = samples(SHORT, 5e-3, 0.2, 10.6e6, 20, noise=0.2e-3)
     with pytest.raises(WaveformError, match="uncertain"):
         fit_tone_ring(instants, values, FTONE)
 
@@ -404,7 +424,6 @@ def ring_phases():
 LEVELS = [pytest.param(DRIFT_SIGNAL, id="signal"), pytest.param(DRIFT_SUPPLY, id="supply")]
 
 # Samples from the window start at 1.1 us to the ends of 3.0, 4.5 and 5.5 us
-SHORT        = 81
 DRIFT_COUNTS = [pytest.param(SHORT, id="81"), pytest.param(146, id="146"),
                 pytest.param(188, id="188")]
 

@@ -4,15 +4,16 @@
 # =============================================================================
 """Run the filter's benches away from their sign-off conditions.
 
+tone:    the tone bench at every corner, with the rated 25 mV at the input.
 iref:    the FM ring at tt with 18, 20 and 22 uA into the iref pin.
-level:   the FM ring with a 500 mV and a 50 mV step, and the tone bench with
-         25 mV and 2.5 mV at the input, at tt and ss_cold, and the settle
-         bench with 500, 100 and 20 mV steps at tt.
+level:   the FM ring with a 500 mV and a 50 mV step and the tone bench with
+         2.5 mV at the input, at tt and ss_cold, and the settle bench with 500,
+         100 and 20 mV steps at tt. The rated-level tone is in the tone record.
 powerup: the power-up bench from the supply ramp to 7 us at every corner,
          with the time until vout stays within 1 mV of its settled level.
 
-Results go to runs/iref.csv, runs/level.csv or runs/powerup.csv, failed runs
-too, with each run's CPU time.
+Results go to runs/NAME.csv for record NAME, failed runs too, with each run's
+CPU time.
 """
 import argparse
 import csv
@@ -27,6 +28,7 @@ WORKERS = 4
 
 # record: {case: (bench, corner, {parameter: value})}
 CASES = {
+    "tone": {corner: ("fm_tone", corner, {}) for corner in ("tt", "ss_cold", "ss_hot", "ff_cold")},
     "iref": {
         "tt_18u": ("fm_ring", "tt", {"iref": "18u"}),
         "tt_20u": ("fm_ring", "tt", {"iref": "20u"}),
@@ -37,9 +39,7 @@ CASES = {
         "tt_ring_50m":       ("fm_ring", "tt", {"step": "50m"}),
         "ss_cold_ring_500m": ("fm_ring", "ss_cold", {"step": "500m"}),
         "ss_cold_ring_50m":  ("fm_ring", "ss_cold", {"step": "50m"}),
-        "tt_tone_25m":       ("fm_tone", "tt", {"signal": "25m"}),
         "tt_tone_2.5m":      ("fm_tone", "tt", {"signal": "2.5m"}),
-        "ss_cold_tone_25m":  ("fm_tone", "ss_cold", {"signal": "25m"}),
         "ss_cold_tone_2.5m": ("fm_tone", "ss_cold", {"signal": "2.5m"}),
         "tt_settle_500m":    ("settle", "tt", {"step": "500m"}),
         "tt_settle_100m":    ("settle", "tt", {"step": "100m"}),

@@ -204,3 +204,19 @@ The following table gives each well's capacitance at its operating point over th
 | vrep  | 74.5           | 38.3               | 17.2 to 19.5         | 99                    |
 
 On tail2 and vrep the wells are a fifth to a quarter of what the netlist holds, so they were tried in the op-amp bench. With the kit's diode on the three nodes in a scratch copy of opamp_ac, the unity-gain frequency rose by 0.1 to 0.6%, the FM phase margin fell by 0.3 to 0.7 degrees (59.26 degrees at ff_cold against the specification's 55) and the AM margin by at most 0.23 degrees. Alone at ff_cold, the v1 well lowered the unity-gain frequency by 2.3% and the vrep well raised it by 2.4%, so the sum depends on both estimates. At twice the estimate the ff_cold FM margin read 58.39 degrees. The wells are small against the limits and stay out of the benches.
+
+## 23. Benches started from a settled operating point
+
+Every filter bench used to ramp the supply over 200 ns and wait out the section's power-up ring: fm_ring stepped at 0.7 us, am_ring at 30 us and the settle bench at 0.45 us, and fm_tone carried the ring through its whole record. The benches now start from an operating point at full supply with the clock low, and only powerup.sp keeps the ramp (section 26). The shared file benches/start.spice sets that start. Three ways of finding the point were tried with fm_ring at tt (signoff sim, scratch copies of the bench on the working tree of commit 847612f).
+
+| Start                                             | Operating point                       | Ring at release, nominal | Ring at release, mismatch samples |
+|---------------------------------------------------|---------------------------------------|--------------------------|-----------------------------------|
+| nodesets on vout, vg1, v2 and vg2 at vcm          | transient fallback, vout 0.51 V high  | not read                 | not run                           |
+| .ic on vout, vg1, v2 and vg2 at vcm               | dynamic gmin stepping                 | 25 mV                    | 300 to 800 mV (ten samples)       |
+| loops closed through 1 Mohm at time zero only     | dynamic gmin stepping, with rshunt    | 47 mV                    | 44 to 48 mV (three samples)       |
+
+C1 and C2 have no DC path but the swing clamps. With the clock stopped the clamps carry the switch junctions' picoamp leakage, and vout settled 0.51 V above vg1. Holding the integrators with .ic put each op-amp's input a few millivolts off its offset with its output held, so its inner stages sat at their rails at the operating point, and the recovery at release rang the filter by as much as the power-up had. The bench now closes each op-amp's loop through 1 Mohm across C1 and C2 with a behavioural source whose current is zero for any time above zero. The op-amps then start in their linear state with C1 and C2 empty, and what is left is the clock's own start, about 47 mV at tt and 31 mV at ss_cold. KLU could not factor that operating point and fell back on ngspice's transient one, while the default solver found it. With rshunt at 1e14 ohm on every node (17 fA at vcm) KLU finds it by dynamic gmin stepping at every corner. vddsw starts at its running drop, as in clock_phases.
+
+The ring benches no longer need to wait. Supply power is read over the 8 clock periods before the step, two whole cycles of a ring at a quarter of the clock. Over groups of four periods from the start it reads 19.481 to 19.485 mW at tt and falls from 16.38 to 16.29 mW over the first 0.3 us at ss_cold. The settled rings fit with a residual of 16 to 60 uV, against the 0.2 mV that the bench-length test of the ring fit had assumed. With 0.1 mV in the test, 30 samples read Q within 0.66% and f0 within 1.2e-4 for Q 16 to 28 and f0 1.5% either side. On the bench's own records 30 and 50 samples of one ring read Q 23.69 and 23.72 at tt, 25.65 and 25.58 at ff_cold, 22.16 and 22.14 at ss_cold, and 20.37 and 20.37 in AM. fm_ring now steps at 0.25 us and ends at 1.0 us with 30 samples, am_ring steps at 5 us and ends at 25.4 us with 35, and the settle bench steps at 0.15 us. The model bench's own FM ring steps at 50 ns and ends at 0.66 us, because its f0 comparison needs no power window, and its 24 samples read f0 10.684 MHz at tt against 10.6841 MHz from fm_ring's 30.
+
+The settled ring measures another Q than before. At the fit window of the old fm_ring the power-up ring was still about 250 mV at tt, against 50 mV of step ring now, and the section's Q falls with level (section 25). fm_ring at tt read Q 22.88 and f0 10.701 MHz from the ramp and reads 23.58 and 10.684 MHz from the settled start with 20 uA into iref (section 24). The ten mismatch samples read Q 22.81 to 24.26 (signoff run of the filter configuration on commit 5354188), so the Q row of the mismatch run, met before, misses in two samples and stands in the pending list with fm_q.
