@@ -25,6 +25,7 @@
 .param ftone  = 10.7meg
 .param tfit   = 1.1u
 .param tstop  = 5.5u
+.csparam tstop = {tstop}
 .param signal = 25m
 .param ripple = 10m
 
@@ -74,12 +75,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
-tran 0.1n 5.5u 0 0.5n
+tran 0.1n $&tstop 0 0.5n
 wrdata tone_plus.dat v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
 alterparam ripple = -10m
 reset
 save v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
-tran 0.1n 5.5u 0 0.5n
+tran 0.1n $&tstop 0 0.5n
 wrdata tone_minus.dat v(vout) v(vinp) v(vddpin) v(xdut.p1) v(xdut.v2)
 .endc
 .end

@@ -410,7 +410,80 @@ the next revision of the design. Their rows name what covers them today.
        crossing loop, and the README's integration section.
      - reading the files; make pins (runs/pins.csv)
 
-6. Checked and found sound
+6. Review of the merged extraction and the tone bench
+====================================================
+
+Two reviewers read the landed design with its merged extraction side by side:
+the drawn core, and the measurement code with the documents. Six runs of the
+project's benches at one corner each, with one stimulus changed, checked the
+findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - high
+     - Every bench fed iref from 20 uA beside 1 Mohm to ground, so the pin
+       got 19.08 uA at tt where the documents ask for 20 uA.
+     - Every bench feeds 20 uA beside 1 Gohm, 0.9 nA short. Power stays
+       within 20 mW at tt and in every mismatch sample without a design
+       change (design notes, section 24).
+     - fm_power and fm_power_mismatch at 20 uA, ``make iref``
+       (runs/iref.csv)
+   * - H2
+     - high
+     - fm_tone refused ss_cold because the supply ramp left a start-up ring
+       at f0 that the two runs with opposite ripple did not cancel.
+     - Every bench but powerup.sp starts from a settled operating point.
+       From there the tone's own onset at the rated level still settles
+       over microseconds, and at ss_cold the supply response with the rated
+       tone present keeps growing through 6 us (design notes, section 26).
+       The guarded fit needs 5.5 us records, which the sign-off's CPU time
+       cannot carry, so fm_tone runs in a record outside CI and its three
+       rows stay pending.
+     - ``make tone`` (runs/tone.csv), the pending rows fm_psr, fm_gain and
+       a2_swing; powerup_ring for the power-up itself
+   * - H3
+     - medium
+     - The tone fit refused only what white noise explains, and a drifting
+       ring biased readings by up to 0.12 dB unseen.
+     - A second fit two ring time constants later must agree within 0.1 dB
+       (0.66 degrees for the phase). The listed misses are strict.
+     - tests/test_tonefit.py (drifting rings at twelve phases at the signal
+       and supply levels), tests/test_posts.py
+   * - H4
+     - low
+     - The centre moves with level, and the output phase with it.
+     - Recorded at the rated level and 20 dB below at tt and ss_cold. The
+       cause is A2's settling, which shortens with the step at the rated
+       level (design notes, section 25). No row.
+     - ``make level`` (runs/level.csv), ``make tone``
+   * - H5
+     - low
+     - The supply labels sat on Metal2 tracks sized below the core's
+       current, tail1 crossed through single cuts, and the n-well
+       capacitance was missing from the extraction.
+     - Labels on both Metal3 trunks of each supply, tail1 through two cuts
+       at each crossing on 0.7 um tracks, the wells estimated and shown
+       small against the limits (design notes, section 22).
+     - signoff/opamp.toml (lvs), the layout script's current checks, the
+       datasheet's layout table
+   * - H6
+     - low
+     - Figures without a record or wrong in the documents and comments.
+     - Mended: the pending figures, the ss_cold tone figures (now in
+       runs/tone_long.csv), one figure for the reltol shift, vout's level
+       from the records, the kit libraries in the include list, the vdda
+       current density, and a record of each CI time the documents quote.
+     - reading the files; runs/ci_*.txt
+
+7. Checked and found sound
 ==========================
 
 Both Miller loops invert through stages two and three and the feedforward

@@ -65,7 +65,9 @@ def deck_param(name):
 def deck_transients():
     """(step, stop, largest step) of each tran line in the control block."""
     lines = re.findall(r"^tran\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s*$", DECK.read_text(), flags=re.M)
-    return [tuple(spice_value(token) for token in line) for line in lines]
+    stop = {"$&tstop": deck_param("tstop")}
+    return [tuple(stop[token] if token in stop else spice_value(token) for token in line)
+            for line in lines]
 
 
 def bench_count():
