@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
 .PHONY: help setup cells ring test pytest signoff bench psr-paths plots model-records merge-check pins \
-        tone iref level powerup clean
+        tone tone-long iref level powerup clean
 
 help:
 	@echo "make ring          FM ring of the whole filter at CORNER (default tt)"
@@ -28,6 +28,8 @@ help:
 	@echo "                   mismatch spread and the cascade budget into runs/"
 	@echo "make tone          tone bench at every corner (gain, supply rejection, A2 swing),"
 	@echo "                   into runs/"
+	@echo "make tone-long     tone bench at ss_hot to 6 us, and the readings of both ss_hot"
+	@echo "                   records from later window starts, into runs/ (after make tone)"
 	@echo "make iref          FM ring at tt with 18, 20 and 22 uA into iref, into runs/"
 	@echo "make level         FM ring and tone at the rated level and 20 dB below, tt and"
 	@echo "                   ss_cold, into runs/"
@@ -150,6 +152,14 @@ pins: setup cells layout extraction
 # Tone, reference current, level and power-up, four runs at a time
 tone iref level powerup: setup cells layout extraction
 	$(PYTHON) tools/conditions.py $@
+
+TONE_RUNS := build/conditions/tone/ss_hot/spec/fm_tone/ss_hot \
+             build/conditions/tone_long/ss_hot/spec/fm_tone/ss_hot
+
+tone-long: setup cells layout extraction
+	$(PYTHON) tools/conditions.py tone_long
+	$(PYTHON) tools/tone_windows.py $(TONE_RUNS) \
+	    --source "the ss_hot runs of make tone and make tone-long, $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@
 """Run the filter's benches away from their sign-off conditions.
 
 tone:    the tone bench at every corner, with the rated 25 mV at the input.
+tone_long: the tone bench at ss_hot with records of 6 us.
 iref:    the FM ring at tt with 18, 20 and 22 uA into the iref pin.
 level:   the FM ring with a 500 mV and a 50 mV step and the tone bench with
          2.5 mV at the input, at tt and ss_cold, and the settle bench with 500,
@@ -29,6 +30,7 @@ WORKERS = 4
 # record: {case: (bench, corner, {parameter: value})}
 CASES = {
     "tone": {corner: ("fm_tone", corner, {}) for corner in ("tt", "ss_cold", "ss_hot", "ff_cold")},
+    "tone_long": {"ss_hot": ("fm_tone", "ss_hot", {"tstop": "6u"})},
     "iref": {
         "tt_18u": ("fm_ring", "tt", {"iref": "18u"}),
         "tt_20u": ("fm_ring", "tt", {"iref": "20u"}),
