@@ -259,7 +259,7 @@ The op-amp core is drawn by `layout/purif_opamp.py` and measures 64.5 by 97.1 µ
 
 ![Op-amp core](opamp_layout.png)
 
-The high-current paths of the output stage are sized against the DC current densities of the SG13G2 Process Specification (section 2.15, given at 105 C, which is stricter than the 85 C operating limit). Each path below is held to its figure with the whole current of its row or stage flowing through it alone (2.2 mA for the stage, 2.84 mA for a supply trunk, the largest quiescent currents over the corners), and the margin is the allowed current over that current. Out, vdda and vss each have two trunks, one at each end of the output rows, so the real margins of tracks, crossings and trunks are about twice those listed. The layout script refuses to build when an output-stage track, Via2 crossing or trunk falls below its figure.
+The high-current paths of the output stage and the input-pair tail are sized against the DC current densities of the SG13G2 Process Specification (section 2.15, given at 105 C, which is stricter than the 85 C operating limit). Each path below is held to its figure with the whole current of its row or stage flowing through it alone (2.2 mA for the stage, 2.84 mA for a supply trunk, the largest quiescent currents over the corners), and the margin is the allowed current over that current. Out, vdda and vss each have two trunks, one at each end of the output rows, so the real margins of tracks, crossings and trunks are about twice those listed. The layout script refuses to build when an output-stage or tail1 track, Via2 crossing or trunk falls below its figure, or when such a crossing has fewer than two cuts.
 
 | Path          | Layer or via  | Width or cuts             | Current, mA        | Figure                | Margin |
 |---------------|---------------|---------------------------|--------------------|-----------------------|--------|
@@ -286,8 +286,19 @@ The high-current paths of the output stage are sized against the DC current dens
 | vdda          | Metal2 track  | 0.8 µm, one a row         | 1.1                | 2 mA/µm               | 1.45   |
 | vdda          | Via2          | 8 at each trunk           | 1.1                | 0.4 mA a cut          | 2.9    |
 | vdda          | Metal3 trunk  | two of 1.6 µm             | 2.84               | 2 mA/µm               | 1.13   |
+| tail1 at xtail1 | Contact     | 23 a strip, 9 strips      | 0.0019 a contact   | 0.3 mA a contact      | 160    |
+| tail1 at xtail1 | Metal1 strip | 0.16 µm                  | 0.043              | 0.36 mA at 0.16 µm    | 8.4    |
+| tail1 at xtail1 | Via1        | 2 a strip                 | 0.043              | 0.4 mA a cut          | 18.7   |
+| tail1 at xtail1 | Metal2 track | 0.7 µm                   | 0.32               | 2 mA/µm               | 4.4    |
+| tail1 at xtail1 | Via2        | 2 at the trunk            | 0.32               | 0.4 mA a cut          | 2.5    |
+| tail1 at xin_p, xin_n | Contact | 14 a strip, 15 strips   | 0.0019 a contact   | 0.3 mA a contact      | 157    |
+| tail1 at xin_p, xin_n | Metal1 strip | 0.16 µm            | 0.027              | 0.36 mA at 0.16 µm    | 13.5   |
+| tail1 at xin_p, xin_n | Via1  | 2 a strip                 | 0.027              | 0.4 mA a cut          | 30     |
+| tail1 at xin_p, xin_n | Metal2 track | 0.7 µm             | 0.32               | 2 mA/µm               | 4.4    |
+| tail1 at xin_p, xin_n | Via2  | 2 at the trunk            | 0.32               | 0.4 mA a cut          | 2.5    |
+| tail1         | Metal3 trunk  | one of 0.4 µm             | 0.32               | 2 mA/µm               | 2.5    |
 
-The Via3 and Metal4 link from out to the Miller capacitors carries only their signal current and is not listed.
+The Via3 and Metal4 link from out to the Miller capacitors carries only their signal current and is not listed. The vdda and vss pins are labelled on the Metal3 of both 1.6 µm trunks of each supply, and each supply must be landed on both trunks, not on a row's Metal2 track, which is not sized for the core's 2.84 mA. The n-wells on v1, tail2 and vrep add 17 to 28 fF each to substrate, which the extraction leaves out. Added as the kit's well diode in the op-amp bench they moved the FM phase margin by at most 0.7 degrees (design notes, section 22).
 
 The whole section is estimated at 0.64 mm² (run P, `runs/area.csv`): 0.62 mm² of MIM decoupling on vdda, vddsw, vcm and vcmf, 0.004 mm² of capacitor units and the two op-amp cores. Switches, clock generator, bias, resistors and routing are not counted, because only the op-amp core is drawn.
 

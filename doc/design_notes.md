@@ -220,3 +220,36 @@ C1 and C2 have no DC path but the swing clamps. With the clock stopped the clamp
 The ring benches no longer need to wait. Supply power is read over the 8 clock periods before the step, two whole cycles of a ring at a quarter of the clock. Over groups of four periods from the start it reads 19.481 to 19.485 mW at tt and falls from 16.38 to 16.29 mW over the first 0.3 us at ss_cold. The settled rings fit with a residual of 16 to 60 uV, against the 0.2 mV that the bench-length test of the ring fit had assumed. With 0.1 mV in the test, 30 samples read Q within 0.66% and f0 within 1.2e-4 for Q 16 to 28 and f0 1.5% either side. On the bench's own records 30 and 50 samples of one ring read Q 23.69 and 23.72 at tt, 25.65 and 25.58 at ff_cold, 22.16 and 22.14 at ss_cold, and 20.37 and 20.37 in AM. fm_ring now steps at 0.25 us and ends at 1.0 us with 30 samples, am_ring steps at 5 us and ends at 25.4 us with 35, and the settle bench steps at 0.15 us. The model bench's own FM ring steps at 50 ns and ends at 0.66 us, because its f0 comparison needs no power window, and its 24 samples read f0 10.684 MHz at tt against 10.6841 MHz from fm_ring's 30.
 
 The settled ring measures another Q than before. At the fit window of the old fm_ring the power-up ring was still about 250 mV at tt, against 50 mV of step ring now, and the section's Q falls with level (section 25). fm_ring at tt read Q 22.88 and f0 10.701 MHz from the ramp and reads 23.58 and 10.684 MHz from the settled start with 20 uA into iref (section 24). The ten mismatch samples read Q 22.81 to 24.26 (signoff run of the filter configuration on commit 5354188), so the Q row of the mismatch run, met before, misses in two samples and stands in the pending list with fm_q.
+
+## 24. Reference current delivered whole
+
+Every bench fed iref from 20 uA beside 1 Mohm to ground, so the pin got 20 uA less 0.92 V over 1 Mohm, 19.08 uA at tt, where the documents ask for 20 uA. The source's shunt is now 1 Gohm in every bench and record, which takes 0.9 nA. The op-amps' currents follow: at the operating point with the clock stopped the section drew 5.308 mA with the 1 Mohm shunt and 5.531 mA with 1 Gohm (scratch operating points at tt, working tree of commit 847612f).
+
+The section stays within its power limit at 20 uA without a design change. fm_ring at tt reads 19.49 mW, and the ten mismatch samples 18.50 to 19.95 mW (signoff run of the filter configuration on commit 5354188). The review had read 20.10 mW with a 1e12 ohm shunt from the supply ramp. That figure did not reproduce: the ramp-started bench with 1 Gohm read 5.94 mA, 19.57 mW, over the last eight clock periods before 0.69 us (scratch run on the working tree of commit 847612f), and the settled bench 19.48 mW. The sample at 19.95 mW leaves 0.25% of margin.
+
+`make iref` runs the FM ring at tt with 18, 20 and 22 uA into the pin (runs/iref.csv, commit 9e8e8a7). The following table gives its figures.
+
+| iref, uA | f0, MHz | Q     | Power, mW |
+|----------|---------|-------|-----------|
+| 18       | 10.714  | 22.58 | 17.87     |
+| 20       | 10.684  | 23.58 | 19.49     |
+| 22       | 10.665  | 24.57 | 21.08     |
+
+Q rises by about 0.5 a microampere and f0 falls by about 0.23% each 2 uA, as they do from the slow to the fast corner, where the op-amps are faster too (section 8). The reference current's tolerance therefore enters Q directly: a source held within 1% keeps Q within about 0.1 of its figure at 20 uA.
+
+## 25. Centre frequency and Q against level
+
+The section's centre rises and its Q falls with level. fm_ring with a 500 mV step, which rings at about the rated 0.5 V, read 10.719 MHz and Q 21.98 at tt against 10.684 MHz and 23.58 with the bench's 50 mV step, and at ss_cold 10.717 MHz and 21.44 against 10.684 MHz and 22.20 (scratch runs of fm_ring with the step as a parameter, on the working tree of commit 5354188, and the filter's sign-off run of that commit). `make level` records the same rings and the tone at 2.5 mV beside the rated 25 mV of `make tone` (runs/level.csv, runs/tone.csv).
+
+The cause is A2's settling, which changes with the size of its steps. The settle bench with 20, 100 and 500 mV input steps at tt read A2's end-of-phase error as -0.72%, -0.68% and -0.13%, and A1's as -0.06%, -0.13% and 0.00% (signoff sim of the settle bench, same working tree). A2 ends its phase short at small signals, which raises Q and lowers f0 as in section 8. The rated level's large steps drive the output stage's push-pull pair well past its quiescent current, and A2 then completes more of each step. Nothing in the ring fit or the bench depends on level, so the figures at the bench's 50 mV stand for small signals, and the rated-level figures are recorded beside them. No row is held on the difference.
+
+## 26. Power-up, and the tone at the rated level
+
+powerup.sp keeps the supply ramp. Every source rises over 200 ns with the clock already running, and the post script fits the ring left from 0.6 us. At 1.5 us the ring reads 76 mV at tt and 77 mV at ss_cold and decays at the filter's own pole (Q 23.4 and 22.0), so the section comes out of its start without a limit cycle. The own row powerup_ring holds it below a fifth of the rated output there. `make powerup` runs the same bench to 7 us at every corner and reads the time from the start of the ramp until vout stays within 1 mV of its level over the last eleven ring cycles: 4.41 us at tt, 4.34 us at ss_cold, 4.22 us at ss_hot and 4.94 us at ff_cold, where Q is highest (runs/powerup.csv, commit eb82e51).
+
+The tone bench was meant to read its figures quickly once it started settled. It does not, for two reasons found in 6 us records of the bench from the settled start at the four corners (scratch copy with 6 us records and the .ic start of section 23, working tree of commit 847612f):
+
+- At the rated level the tone's own onset settles over several microseconds. The fitted ring starts about 108 kHz above its final frequency at tt and the offset decays with a time constant near 1.15 us, so the gain read from 1.9 us windows rises from 26.03 dB (window from 0.5 us) through 26.15 dB (1.1 us) to 26.30 dB (from 4 us). The same drift at ss_cold and ff_cold moves the readings by 0.28 and 0.1 dB.
+- With the rated tone present, the supply response carries the ripple mixed with the tone's square. Because the tone sits exactly at a quarter of the clock, that product folds onto 2 f0 - f(ripple), which is the ripple's own frequency here, and its size depends on the ripple's phase against the tone. At ss_cold the supply response read 6.46 mV at 2.6 us with the ripple in phase with the tone, 5.81 mV with it 90 degrees on, and 5.66 mV with no tone. With the ripple moved to 10.75 MHz the folded part appeared at 10.65 MHz, 2.4 mV beside 4.1 mV at the ripple. In phase, the response at ss_cold keeps growing through 6 us (4.5 mV at 1.1 us, 8.2 mV at 5.6 us) with a time constant near 2 us.
+
+The tone fit therefore checks every reading with a second fit two ring time constants later and refuses one that moves by more than 0.1 dB (the tone-fit tests give the rule). With records of 3 us that check refuses every figure at every corner, and on the 6 us records it needs 188 samples from a start at 1.1 us, 5.5 us in all, for gain and supply rejection at tt, ss_hot and ff_cold. No record up to 6 us gives the supply rejection at ss_cold. Two runs of 5.5 us at four corners would add about 110 minutes of CPU to the sign-off, past its budget, so fm_tone runs in `make tone` and its three rows stand in the pending list with that record's figures.
