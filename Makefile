@@ -154,7 +154,7 @@ tone iref level powerup: setup cells layout extraction
 	$(PYTHON) tools/conditions.py $@
 
 TONE_RUNS := build/conditions/tone/ss_hot/spec/fm_tone/ss_hot \
-             build/conditions/tone_long/ss_hot/spec/fm_tone/ss_hot
+             build/conditions/tone_long/ss_hot/spec/fm_tone/ss_hot_tstop_6u
 
 tone-long: setup cells layout extraction
 	$(PYTHON) tools/conditions.py tone_long
