@@ -146,7 +146,7 @@ merge-check: setup cells layout extraction
 
 # Pin levels and currents for the datasheet
 pins: setup cells layout extraction
-	$(PYTHON) tools/pins.py
+	$(PYTHON) tools/conditions.py pins
 	$(PYTHON) tools/area.py
 
 # Tone, reference current, level and power-up, four runs at a time

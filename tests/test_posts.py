@@ -255,14 +255,20 @@ def test_phase_post_rejects_too_few_edges(tmp_path):
 POWERUP_NAMES = ["time", "v(vout)", "v(vcms)", "v(xdut.p1)", "v(vddpin)"]
 
 
-def test_powerup_post_reads_the_ring(tmp_path):
-    # A ring about 2 mV above vcm, from the 20th period on
-    periods = 64
+def write_powerup(folder, periods, amplitude):
+    """A ring about 2 mV above a 1.65 V vcm in powerup.dat; its samples."""
     clock = Record(FS, periods)
-    samples = 1.652 + damped(periods, 10.69e6, 22, FS, amplitude=0.2)
+    samples = 1.652 + damped(periods, 10.69e6, 22, FS, amplitude=amplitude)
     level = np.full(len(clock.time), 1.650)
-    write_dat(tmp_path / "powerup.dat", POWERUP_NAMES,
+    write_dat(folder / "powerup.dat", POWERUP_NAMES,
               [clock.time, clock.held(samples, samples), level, clock.p1(), level * 2])
+    return clock, samples
+
+
+def test_powerup_post_reads_the_ring(tmp_path):
+    # The ring from the 20th period on
+    periods = 64
+    write_powerup(tmp_path, periods, 0.2)
     found = figures(run_post("powerup_post.py", tmp_path, "--start-us", f"{20e6 / FS:.6f}"))
     assert found["powerup_f0_mhz"] == pytest.approx(10.69, rel=1e-5)
     assert found["powerup_q"] == pytest.approx(22, rel=1e-3)
@@ -284,12 +290,7 @@ def test_powerup_post_needs_its_record(tmp_path):
 def test_powerup_post_settling_time(tmp_path):
     # Level from the last 44 samples; the first sample from which the ring
     # stays within 1 mV of it
-    periods = 300
-    clock = Record(FS, periods)
-    samples = 1.652 + damped(periods, 10.69e6, 22, FS, amplitude=0.3)
-    level = np.full(len(clock.time), 1.650)
-    write_dat(tmp_path / "powerup.dat", POWERUP_NAMES,
-              [clock.time, clock.held(samples, samples), level, clock.p1(), level * 2])
+    clock, samples = write_powerup(tmp_path, 300, 0.3)
     found = figures(run_post("powerup_post.py", tmp_path, "--settle-mv", "1"))
     settled = np.mean(samples[-44:])
     outside = np.flatnonzero(np.abs(samples - settled) > 1e-3)

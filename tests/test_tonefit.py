@@ -356,28 +356,26 @@ def test_fit_tone_ring_rejects_limit_cycles():
         fit_tone_ring(instants, values + oscillation, FTONE)
 
 
+def limit_cycle_beside_ring_reads_right_or_fails(count):
+    instants, values = samples(count, 0.5, 0.25, 10.75e6, 22, noise=0.2e-3)
+    oscillation = 0.1 * np.cos(2 * np.pi * 10.9e6 * instants + 0.3)
+    try:
+        fit = fit_tone_ring(instants, values + oscillation, FTONE)
+    except WaveformError:
+        return
+    assert db_error(fit, 0.5) < 0.1
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss: a sustained 0.1 V oscillation at 10.9 MHz "
                    "beside 0.25 V of decaying ring is fitted as one ring of Q 35, and the tone "
                    "reads 0.19 dB low with a residual of 0.86% of the record's RMS")
 def test_fit_tone_ring_limit_cycle_beside_ring_reads_right_or_fails():
-    instants, values = samples(SHORT, 0.5, 0.25, 10.75e6, 22, noise=0.2e-3)
-    oscillation = 0.1 * np.cos(2 * np.pi * 10.9e6 * instants + 0.3)
-    try:
-        fit = fit_tone_ring(instants, values + oscillation, FTONE)
-    except WaveformError:
-        return
-    assert db_error(fit, 0.5) < 0.1
+    limit_cycle_beside_ring_reads_right_or_fails(SHORT)
 
 
 def test_fit_tone_ring_limit_cycle_beside_ring_at_bench_length():
     # The same oscillation in the bench's longer record is refused or read right
-    instants, values = samples(bench_count(), 0.5, 0.25, 10.75e6, 22, noise=0.2e-3)
-    oscillation = 0.1 * np.cos(2 * np.pi * 10.9e6 * instants + 0.3)
-    try:
-        fit = fit_tone_ring(instants, values + oscillation, FTONE)
-    except WaveformError:
-        return
-    assert db_error(fit, 0.5) < 0.1
+    limit_cycle_beside_ring_reads_right_or_fails(bench_count())
 
 
 def test_fit_tone_ring_rejects_short_record():

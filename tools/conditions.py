@@ -4,6 +4,9 @@
 # =============================================================================
 """Run the filter's benches away from their sign-off conditions.
 
+pins:    the pin bench at every corner and at tt and 3.6 V (clock threshold,
+         range levels that select each bias within 1%, iref pin voltage), and
+         the FM ring at tt and 3.6 V for the supply current there.
 tone:    the tone bench at every corner, with the rated 25 mV at the input.
 tone_long: the tone bench at ss_hot with records of 6 us.
 iref:    the FM ring at tt with 18, 20 and 22 uA into the iref pin.
@@ -28,8 +31,13 @@ CONFIG  = "tools/conditions.toml"
 WORKERS = 4
 
 # record: {case: (bench, corner, {parameter: value})}
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+
 CASES = {
-    "tone": {corner: ("fm_tone", corner, {}) for corner in ("tt", "ss_cold", "ss_hot", "ff_cold")},
+    "pins": {**{corner: ("pins", corner, {}) for corner in CORNERS},
+             "tt_3v6": ("pins", "tt", {"vdd": 3.6}),
+             "tt_3v6_ring": ("fm_ring", "tt", {"vdd": 3.6})},
+    "tone": {corner: ("fm_tone", corner, {}) for corner in CORNERS},
     "tone_long": {"ss_hot": ("fm_tone", "ss_hot", {"tstop": "6u"})},
     "iref": {
         "tt_18u": ("fm_ring", "tt", {"iref": "18u"}),
@@ -47,11 +55,12 @@ CASES = {
         "tt_settle_100m":    ("settle", "tt", {"step": "100m"}),
         "tt_settle_20m":     ("settle", "tt", {"step": "20m"}),
     },
-    "powerup": {corner: ("powerup_long", corner, {"tstop": "7u"})
-                for corner in ("tt", "ss_cold", "ss_hot", "ff_cold")},
+    "powerup": {corner: ("powerup_long", corner, {"tstop": "7u"}) for corner in CORNERS},
 }
 FIGURES = {
-    "fm_ring":      ["f0_mhz", "q", "power_mw", "idd_ma"],
+    "pins":         ["iref_pin_v", "clk_threshold_v", "range_fm_min_v", "range_am_max_v",
+                     "ib_fm_ua", "ib_am_ua"],
+    "fm_ring":      ["f0_mhz", "q", "power_mw", "idd_ma", "vcm_mean_ua", "vcm_rms_ua"],
     "fm_tone":      ["gain_db", "phase_deg", "vout_mv", "v2_ratio", "psr_db"],
     "settle":       ["a1_error_pct", "a2_error_pct"],
     "powerup_long": ["powerup_settle_us", "powerup_ring_mv", "powerup_f0_mhz", "powerup_q",
