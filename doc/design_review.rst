@@ -387,13 +387,13 @@ the next revision of the design. Their rows name what covers them today.
    * - G12
      - medium
      - fm_psr, fm_gain and a2_swing had no figure at tt and ff_cold.
-     - Records of 3 us with the fit window from 1.1 us, and a fit that
-       carries the tone's folded second harmonic, tested for Q from 16 to 28
-       and f0 up to 1.5% off. tt, ss_hot and ff_cold now give figures. At
-       ss_cold the supply response near f0 still grows after 5 us, the fit
-       refuses it, and the three rows stay pending there.
-     - fm_tone at every corner (pending at ss_cold), tests/test_tonefit.py,
-       design notes section 19
+     - A fit that carries the tone's folded second harmonic, tested for Q
+       from 16 to 28 and f0 up to 1.5% off, and since H3 a second fit that
+       checks each reading. The figures that records of 3 us gave at tt,
+       ss_hot and ff_cold moved by up to 0.3 dB with the window start. The
+       bench now runs 5.5 us records outside the sign-off (H2).
+     - ``make tone`` (runs/tone.csv), the pending rows, tests/test_tonefit.py,
+       design notes sections 19 and 26
    * - G13
      - medium
      - The bench's next-section stand-in draws less in-band current from the
@@ -477,10 +477,11 @@ findings below.
    * - H6
      - low
      - Figures without a record or wrong in the documents and comments.
-     - Mended: the pending figures, the ss_cold tone figures (now in
-       runs/tone_long.csv), one figure for the reltol shift, vout's level
-       from the records, the kit libraries in the include list, the vdda
-       current density, and a record of each CI time the documents quote.
+     - Mended: the pending figures, the unrecorded ss_cold 5 us figures
+       (removed, and the tone records of every corner now in runs/tone.csv),
+       one figure for the reltol shift, vout's level from the records, the
+       kit libraries in the include list, the vdda current density, and a
+       record of each CI time the documents quote.
      - reading the files; runs/ci_*.txt
 
 7. Checked and found sound

@@ -48,7 +48,7 @@ The section is one subcircuit. Its netlist needs the kit's models, the generated
     .include cells/purif.spice
     Xfilter vdd vss vin vcm clk iref range vout purif
 
-The pin levels below come from `make pins` (`runs/pins.csv`, commit 10deb33) at the four corners and at tt with a 3.6 V supply, with the clock generator and bias as schematics. The clock and range pins drive gates directly and need rail-to-rail CMOS levels.
+The pin levels below come from `make pins` (`runs/pins.csv`, commit 82c7a6c) at the four corners and at tt with a 3.6 V supply, with the clock generator and bias as schematics. The clock and range pins drive gates directly and need rail-to-rail CMOS levels.
 
 | Pin or figure                             | tt, 3.3 V | ss_cold, 3.0 V | ss_hot, 3.0 V | ff_cold, 3.6 V | tt, 3.6 V |
 |-------------------------------------------|-----------|----------------|---------------|----------------|-----------|
@@ -61,7 +61,7 @@ The range pin must therefore be driven within 0.67 V of vdd for FM and below 0.4
 
 The vcm pin is assumed to come from a 100 ohm source, and the section holds 10 pF on the pin. The switches return their charge to the pin, so in FM it carries a switching current of 10.5 µA RMS about a mean of 0.9 µA at tt with vout within 50 mV of vcm, and 7.1 to 13.5 µA RMS over the corners (FM ring of run E, commit 10deb33, extracted op-amp). With signal the current grows with it. Q depends on the impedance of that source, and every figure here holds for 100 ohm only.
 
-The supply current in FM is listed below. The corner figures come from the FM ring of run E (section 3), and the 3.6 V figure at tt from `make pins` on commit 10deb33, both with the op-amp extracted.
+The supply current in FM is listed below. The corner figures come from the FM ring of run E (section 3), and the 3.6 V figure at tt from `make pins` on commit 82c7a6c, both with the op-amp extracted.
 
 | Corner           | Supply current, mA | Power, mW |
 |------------------|--------------------|-----------|
@@ -73,7 +73,7 @@ The supply current in FM is listed below. The corner figures come from the FM ri
 
 The output is loaded in every bench by a copy of the next section's input: its 28-unit (700 fF) sampling capacitor, four unit switches and their own clock generator, with the far plate returned to vcm in both phases. A real second section also draws its in-band integrating current from the shared vcm pin, which this load leaves out.
 
-The section's area is estimated at 0.64 mm² (`make pins` on commit 10deb33, `runs/area.csv`, from the netlists and the drawn core's GDS): 0.62 mm² of MIM decoupling on vdda, vddsw, vcm and vcmf, 0.004 mm² of capacitor units and two drawn op-amp cores of 6,261 µm² each. Switches, clock generator, bias, resistors and routing are not counted, because only the op-amp core is drawn.
+The section's area is estimated at 0.64 mm² (`make pins` on commit 82c7a6c, `runs/area.csv`, from the netlists and the drawn core's GDS): 0.62 mm² of MIM decoupling on vdda, vddsw, vcm and vcmf, 0.004 mm² of capacitor units and two drawn op-amp cores of 6,261 µm² each. Switches, clock generator, bias, resistors and routing are not counted, because only the op-amp core is drawn.
 
 From the supply ramp the section takes 4.4 µs at tt and 4.3 µs at ss_cold (4.2 to 4.9 µs over the corners) until vout stays within 1 mV of its settled level (`make powerup`, `runs/powerup.csv`, commit eb82e51).
 
@@ -125,7 +125,7 @@ The project adds rows of its own. Their state in run E is listed below.
 | x1_release_v2          | within 1 mV/V       | +0.65          | +1.65 at ss_hot                | pending |
 | pair_centroid, load1_centroid, load2_centroid | at most 0.08 µm | 0 | (geometry)          | met     |
 
-The plots show the step rings at tt (`make plots` on commit 4e255fb, before the settled start, so the rings start from the power-up ring). The dots are the samples at the end of phase 1 that the ring fit reads, and the red line is the fitted pole. The layout of the op-amp core is shown below them.
+The plots show the step rings at tt (`make plots` on commit 7d9c59a, whose benches equal those of run E). The dots are the samples at the end of phase 1 that the ring fit reads, and the red line is the fitted pole. The layout of the op-amp core is shown below them.
 
 ![FM ring at tt](doc/fm_ring_tt.png)
 

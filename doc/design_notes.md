@@ -166,16 +166,13 @@ The following table gives the sign-off figures of the new bench (signoff sim, on
 | ss_hot  | 26.55     | 32.39    | 536.2     | 1.029   | 16.9      |
 | ff_cold | 27.14     | 25.82    | 569.1     | 1.012   | 21.5      |
 
-The ff_cold figures agree with the last 2.5 us of its 5 us records within 0.01 dB of gain and 0.11 dB of PSR. At ss_cold the fit refuses the supply record, rightly: its supply response grows from 4.8 mV at 2.0 us to 6.8 mV at 4.8 us, while the signal's envelope rises only from 445 to 506 mV, and its transient decays with a Q of 60 to 175 near 10.71 MHz. The 5 us records read 26.2 dB of gain, v2/vout 1.024 and 28.2 to 29.4 dB of PSR from windows in their last 2.5 us, but the supply response has not settled there. The bench cost 95 minutes of CPU over the four corners at the configuration's reltol of 1e-4 with the default solver, against about 40 for a target of 10 minutes a corner, which this method cannot meet: two records of the 74 samples that Q 28 needs take about 11 minutes at tt even with no start-up at all. The bench now runs at a reltol of 3e-4 with KLU, which took 11.8 minutes at tt, 11.9 at ss_cold and 12.6 at ff_cold and moved the tt figures by -0.02 dB of gain and +0.32 dB of supply rejection (25.98 and 31.12 dB, signoff sim on commit 162e940). At a reltol of 1e-3 the two runs' own integration errors left 3.4% of the supply record unexplained at tt.
+The ff_cold figures agree with the last 2.5 us of its 5 us records within 0.01 dB of gain and 0.11 dB of PSR. At ss_cold the fit refuses the supply record, rightly, because its supply response was still growing at the end of 5 us records made outside the sign-off, of which no record was kept. Section 26 gives recorded figures of the same effect. The bench cost 95 minutes of CPU over the four corners at the configuration's reltol of 1e-4 with the default solver, against about 40 for a target of 10 minutes a corner, which this method cannot meet: two records of the 74 samples that Q 28 needs take about 11 minutes at tt even with no start-up at all. The bench now runs at a reltol of 3e-4 with KLU, which took 11.8 minutes at tt, 11.9 at ss_cold and 12.6 at ff_cold and moved the tt figures by -0.02 dB of gain and +0.32 dB of supply rejection (25.98 and 31.12 dB, signoff sim on commit 162e940). At a reltol of 1e-3 the two runs' own integration errors left 3.4% of the supply record unexplained at tt.
 
 ## 20. CI time on the merged extraction
 
 With the merged extraction CI still needed more than the 200 minutes of CPU that a two-core machine can give it in two hours, because fm_tone grew to two 3 us records and the ten mismatch samples, the model bench and a planted fault each run the FM ring again. Three changes brought it down, each measured on single runs before it was taken.
 
 The whole-filter transient benches use KLU. At ss_cold the default solver spent 41.5 of 97 s factoring the matrix over the same 8,400 time points and 30,300 iterations that tt needed in 52 s, and with KLU both corners took about 50 s (first 0.5 us of fm_ring). The ring benches and fm_tone run at a reltol of 3e-4 instead of the configuration's 1e-4, a third less time. At tt this moved fm_ring's f0 by +0.01% and Q by -0.15% and fm_tone's supply rejection by +0.32 dB (section 19). A reltol of 1e-3 was tried and set aside: fm_ring's Q moved by +1.2% at ff_cold, am_ring stopped with a time step too small on the supply inductor, and fm_tone's supply record was left 3.4% unexplained. The AM record ends at 58 us instead of 66 us. The bench-length test of the ring fit reads Q within 1% at 50 samples for Q 16 to 28 and f0 1.5% either side, and failed at 38 and 45 samples. am_ring's largest step stays at 5 ns, because at 20 ns the run stopped on the supply inductor.
-
-Run C, `.ci/run` on a clean clone of commit 2a157f1, took 27.8 minutes of wall time and 174.6 minutes of CPU on 8 cores.
-
 
 ## 21. Layout builds racing on the kit's temporary file
 
@@ -239,9 +236,9 @@ Q rises by about 0.5 a microampere and f0 falls by about 0.23% each 2 uA, as the
 
 ## 25. Centre frequency and Q against level
 
-The section's centre rises and its Q falls with level. fm_ring with a 500 mV step, which rings at about the rated 0.5 V, read 10.719 MHz and Q 21.98 at tt against 10.684 MHz and 23.58 with the bench's 50 mV step, and at ss_cold 10.717 MHz and 21.44 against 10.684 MHz and 22.20 (scratch runs of fm_ring with the step as a parameter, on the working tree of commit 5354188, and the filter's sign-off run of that commit). `make level` records the same rings and the tone at 2.5 mV beside the rated 25 mV of `make tone` (runs/level.csv, runs/tone.csv).
+The section's centre rises and its Q falls with level. fm_ring with a 500 mV step, which rings at about the rated 0.5 V, reads 10.734 MHz and Q 21.86 at tt against 10.684 MHz and 23.58 with the bench's 50 mV step, and 10.726 MHz and 21.82 against 10.684 MHz and 22.14 at ss_cold. The tone at 10.7 MHz reads 26.26 dB at the rated 25 mV and 27.36 dB at 2.5 mV at tt, with the output phase 18 degrees apart, and 26.61 against 26.75 dB at ss_cold, 14 degrees apart (`make level` on commit 214c66b, runs/level.csv, and `make tone`, runs/tone.csv).
 
-The cause is A2's settling, which changes with the size of its steps. The settle bench with 20, 100 and 500 mV input steps at tt read A2's end-of-phase error as -0.72%, -0.68% and -0.13%, and A1's as -0.06%, -0.13% and 0.00% (signoff sim of the settle bench, same working tree). A2 ends its phase short at small signals, which raises Q and lowers f0 as in section 8. The rated level's large steps drive the output stage's push-pull pair well past its quiescent current, and A2 then completes more of each step. Nothing in the ring fit or the bench depends on level, so the figures at the bench's 50 mV stand for small signals, and the rated-level figures are recorded beside them. No row is held on the difference.
+The cause is A2's settling, which changes with the size of its steps. The settle bench with 20, 100 and 500 mV input steps at tt reads A2's end-of-phase error as -0.72%, -0.68% and -0.13%, and A1's as -0.06%, -0.13% and 0.00% (same level record). A2 ends its phase short at small signals, which raises Q and lowers f0 as in section 8. The rated level's large steps drive the output stage's push-pull pair well past its quiescent current, and A2 then completes more of each step. The centre's move of 50 kHz across the tone, against a half bandwidth of about 230 kHz, accounts for about 12 of the 18 degrees at tt. Nothing in the ring fit or the bench depends on level, so the figures at the bench's 50 mV stand for small signals, and the datasheet gives the rated-level figures beside them. No row is held on the difference.
 
 ## 26. Power-up, and the tone at the rated level
 
@@ -252,4 +249,28 @@ The tone bench was meant to read its figures quickly once it started settled. It
 - At the rated level the tone's own onset settles over several microseconds. The fitted ring starts about 108 kHz above its final frequency at tt and the offset decays with a time constant near 1.15 us, so the gain read from 1.9 us windows rises from 26.03 dB (window from 0.5 us) through 26.15 dB (1.1 us) to 26.30 dB (from 4 us). The same drift at ss_cold and ff_cold moves the readings by 0.28 and 0.1 dB.
 - With the rated tone present, the supply response carries the ripple mixed with the tone's square. Because the tone sits exactly at a quarter of the clock, that product folds onto 2 f0 - f(ripple), which is the ripple's own frequency here, and its size depends on the ripple's phase against the tone. At ss_cold the supply response read 6.46 mV at 2.6 us with the ripple in phase with the tone, 5.81 mV with it 90 degrees on, and 5.66 mV with no tone. With the ripple moved to 10.75 MHz the folded part appeared at 10.65 MHz, 2.4 mV beside 4.1 mV at the ripple. In phase, the response at ss_cold keeps growing through 6 us (4.5 mV at 1.1 us, 8.2 mV at 5.6 us) with a time constant near 2 us.
 
-The tone fit therefore checks every reading with a second fit two ring time constants later and refuses one that moves by more than 0.1 dB (the tone-fit tests give the rule). With records of 3 us that check refuses every figure at every corner, and on the 6 us records it needs 188 samples from a start at 1.1 us, 5.5 us in all, for gain and supply rejection at tt, ss_hot and ff_cold. No record up to 6 us gives the supply rejection at ss_cold. Two runs of 5.5 us at four corners would add about 110 minutes of CPU to the sign-off, past its budget, so fm_tone runs in `make tone` and its three rows stand in the pending list with that record's figures.
+The tone fit therefore checks every reading with a second fit two ring time constants later and refuses one that moves by more than 0.1 dB (the tone-fit tests give the rule). With records of 3 us that check refused every figure at every corner of the 6 us records, and truncating them showed 188 samples from a start at 1.1 us, 5.5 us in all, to be the shortest record that served gain and A2 swing at every corner and supply rejection at tt, ss_hot and ff_cold. The bench now runs 5.5 us records from the settled start. The following table gives what `make tone` read with them (runs/tone.csv, commit 9e8e8a7), with each corner's CPU time for the two records.
+
+| Corner  | Gain, dB | Supply rejection, dB                         | A2 swing | vout, mV | CPU, min |
+|---------|----------|----------------------------------------------|----------|----------|----------|
+| tt      | 26.26    | refused: the later supply fit does not decay | 1.019    | 512      | 25.0     |
+| ss_cold | 26.61    | refused: noise gain 135                      | 1.028    | 529      | 26.1     |
+| ss_hot  | 26.32    | refused: later window, noise gain 81         | 1.030    | 521      | 24.1     |
+| ff_cold | 26.82    | 25.23                                        | 1.016    | 549      | 26.9     |
+
+With the settled start of section 23 the supply response read worse than the 6 us records of the .ic start had promised, and only ff_cold gave a supply rejection. At ss_hot the same bench to 6 us reads 32.29 dB and the 5.5 us gain, 26.320 dB, within 0.001 dB (`make tone-long`, runs/tone_long.csv and runs/tone_windows.csv). Two runs of 5.5 us at four corners took about 100 minutes of CPU, past the sign-off's whole budget, so fm_tone runs in `make tone` instead of the sign-off, and its three rows stand in the pending list with that record's figures. Supply rejection at the rated level, where a ripple coherent with the tone meets its slowest settling, needs either records several times longer at the cold and typical corners or a bench that separates the folded term from the ripple's own, and is left open.
+
+## 27. CI time after the settled start
+
+On a slower machine a clean clone of the merged extraction's last landing took 308.9 minutes of CPU on 8 cores, and 134 minutes of wall time pinned to two cores, past the landing's 120 (Sign-off and simulator notes, section 8). The settled start cut the ring records to what their fits need, and the tone bench left the sign-off. The following table gives the simulated time of each bench at one corner before and after.
+
+| Bench     | Before                | After                                      |
+|-----------|-----------------------|--------------------------------------------|
+| fm_ring   | 2.2 us                | 1.0 us                                     |
+| model     | FM ring of 2.2 us     | FM ring of 0.66 us                         |
+| am_ring   | 58 us                 | 25.4 us                                    |
+| settle    | 1.05 us               | 0.75 us                                    |
+| fm_tone   | two records of 3 us   | not in the sign-off (two of 5.5 us in make tone) |
+| powerup   | none                  | 1.5 us at tt and ss_cold                   |
+
+fm_ring took 132 to 141 s of CPU at tt (runs/iref.csv). Run E, `.ci/run` on a clean clone of commit 10deb33, took 19.5 minutes of wall time and 95.9 minutes of CPU on 8 cores with record runs beside it (runs/ci_10deb33.txt).
