@@ -149,7 +149,7 @@ The test command runs the pytest suite (about 50 seconds) and then `signoff run`
 
     make test
 
-Run E, `time bash .ci/run` on a clean clone of commit 10deb33 on 8 cores, took 19.5 minutes of wall time and 95.9 minutes of CPU (user time), with `make level` and `make pins` running beside it (`runs/ci_10deb33.txt`). pytest took 56 s, and the filter's benches ran eight at a time. The tone bench is no longer in the sign-off (section 3).
+Run E, `time bash .ci/run` on a clean clone of commit 10deb33 on 8 cores, took 19.5 minutes of wall time and 95.9 minutes of CPU (user time), with `make level` and `make pins` running beside it (`runs/ci_10deb33.txt`). Run F, the same on a clean clone of commit 8c364f4 pinned to two cores (`taskset -c 0,1`), took 48.5 minutes of wall time and 93.2 minutes of CPU (`runs/ci_8c364f4.txt`). Both commits run the same benches, and pytest took about 50 s. The tone bench is no longer in the sign-off (section 3).
 
 `make help` lists the other targets: one bench at one corner (`make bench BENCH=settle CORNER=ss_hot`), the layout, its extraction and its picture, and the records that are too long for CI, with their results in `runs/`: `make tone`, `make tone-long`, `make level`, `make iref`, `make powerup`, `make model-records`, `make merge-check`, `make pins`, `make plots`, `make crossings` and `make psr-paths CORNER=tt`.
 

@@ -273,4 +273,4 @@ On a slower machine a clean clone of the merged extraction's last landing took 3
 | fm_tone   | two records of 3 us   | not in the sign-off (two of 5.5 us in make tone) |
 | powerup   | none                  | 1.5 us at tt and ss_cold                   |
 
-fm_ring took 132 to 141 s of CPU at tt (runs/iref.csv). Run E, `.ci/run` on a clean clone of commit 10deb33, took 19.5 minutes of wall time and 95.9 minutes of CPU on 8 cores with record runs beside it (runs/ci_10deb33.txt).
+fm_ring took 132 to 141 s of CPU at tt (runs/iref.csv). Run E, `.ci/run` on a clean clone of commit 10deb33, took 19.5 minutes of wall time and 95.9 minutes of CPU on 8 cores with record runs beside it (runs/ci_10deb33.txt). Run F, on a clean clone of commit 8c364f4 with the same benches pinned to two cores, took 48.5 minutes of wall time and 93.2 minutes of CPU (runs/ci_8c364f4.txt). A machine half as fast would need about 97 minutes pinned so, inside the landing's 120.
