@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# conditions.py  Reference current, level and power-up records
+# conditions.py  Pin, tone, iref, level and power-up records
 # =============================================================================
 """Run the filter's benches away from their sign-off conditions.
 
@@ -30,9 +30,9 @@ from merge_check import CheckError, ROOT, commit, simulate
 CONFIG  = "tools/conditions.toml"
 WORKERS = 4
 
-# record: {case: (bench, corner, {parameter: value})}
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
+# record: {case: (bench, corner, {parameter: value})}
 CASES = {
     "pins": {**{corner: ("pins", corner, {}) for corner in CORNERS},
              "tt_3v6": ("pins", "tt", {"vdd": 3.6}),

@@ -30,7 +30,7 @@ The signal path runs through two op-amp integrators in a loop. The op-amps and b
 | clk   | in        | CMOS, 50% duty       | 42.8 MHz (FM) or 1.82 MHz (AM)        |
 | iref  | in        | 20 µA into the pin   | bias reference, source of 100 MΩ or more |
 | range | in        | CMOS                 | high selects FM bias, low AM bias     |
-| vout  | out       | vcm ± 0.55 V         | bandpass output (A1), 0.51 to 0.55 V peak at the rated input |
+| vout  | out       | vcm ± 0.55 V         | bandpass output (A1), 0.51 to 0.55 V peak at the rated input (`make tone`, commit 9e8e8a7, extracted) |
 
 ## 2. Integration
 
@@ -133,7 +133,7 @@ The plots show the step rings at tt (`make plots` on commit 7d9c59a, whose bench
 
 ![Op-amp core](doc/opamp_layout.png)
 
-FM Q misses at ff_cold (25.68) and in three of the ten mismatch samples, and the settling and x1-release rows miss at the corners named. The review of the drawn core found that the vcm reference is split between the switches, which return their charge to the pin, and the op-amps, which take the filtered vcmf. The difference at release cancels part of the damping, and A2 has not finished its step when Cf samples it. Both are open design work. The settled start reads Q at 50 mV of ring, 0.7 higher at tt than the power-up ring's level gave before (design notes, section 25). The tone bench at the rated level needs 5.5 µs records to read within 0.1 dB, which the sign-off's CPU time cannot carry, so its rows stand pending with the figures of `make tone`. Everything not met stands in `signoff/pending` with its reason.
+In run E (extracted op-amp) FM Q misses at ff_cold (25.68) and in three of the ten mismatch samples, and the settling and x1-release rows miss at the corners named. The review of the drawn core found that the vcm reference is split between the switches, which return their charge to the pin, and the op-amps, which take the filtered vcmf. The difference at release cancels part of the damping, and A2 has not finished its step when Cf samples it. Both are open design work. The settled start reads Q at 50 mV of ring, 0.7 higher at tt than the power-up ring's level gave before (design notes, section 25). The tone bench at the rated level needs 5.5 µs records to read within 0.1 dB, which the sign-off's CPU time cannot carry, so its rows stand pending with the figures of `make tone`. Everything not met stands in `signoff/pending` with its reason.
 
 The shortest bench of each block was also run at the crossings of the specification's ranges (`make crossings`, `runs/crossings.csv`, made on the working tree of commit 3d4d139, before the output-stage layout repair, the merged extraction and the settled start, and not run again since).
 
